@@ -8,7 +8,7 @@ MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 KAWLAY  = $(wildcard kawlay/*.tcl) $(wildcard layout/*.tcl)
 CELLS   = rectifier
 
-.PHONY: all setup layout netlist signoff test unit oppoint wiring clean
+.PHONY: all setup layout extracted netlist signoff test unit oppoint wiring clean
 
 all: setup layout signoff
 
@@ -30,7 +30,24 @@ build/gds/%.gds: layout/%.tcl $(KAWLAY) cells/%.spice
 netlist:
 	@for cell in $(CELLS); do test -s cells/$$cell.spice || exit 1; done
 
-signoff: setup layout
+# the netlist that is signed off (the rectifier's extracted): wire resistance on the power, gate and sense
+# nets at the typical extraction style, capacitance on every net, reduced by post/reduce.py
+SIGNOFF_NETS = vac1 vac2 vdc gnd gn1 gn2
+MERGE_TOLERANCE = 1
+SPARSIFY = 1e-3
+extracted: build/rc/rectifier.spice
+
+build/rc/full/rectifier_full.spice: build/gds/rectifier.gds layout/resistance.tcl
+	mkdir -p build/rc/full
+	cd build/rc/full && GDS=$(CURDIR)/$< STYLE='ngspice()' NETS='$(SIGNOFF_NETS)' CAPS=1 OUT=rectifier_full.spice \
+		$(MAGIC_RUN) $(CURDIR)/layout/resistance.tcl > resistance.log 2>&1 || (tail -20 resistance.log; exit 1)
+	test -s $@
+
+build/rc/rectifier.spice: build/rc/full/rectifier_full.spice post/reduce.py
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) post/reduce.py $< -o $@ --ports vac1 vac2 vdc vctl gnd \
+		$(SIGNOFF_NETS:%=--net %) --tolerance $(MERGE_TOLERANCE) --sparsify $(SPARSIFY)
+
+signoff: setup layout extracted
 	signoff run signoff/rectifier.toml -j $(JOBS)
 
 unit: setup
@@ -53,7 +70,7 @@ wiring: build/rc/rectifier_rc.spice
 	$(PYTHON) post/wiring.py $< $(WIRING_NETS:%=--net %) \
 		--sense kelvin1:gnd:@vac1:gnd_nfet_vac1 --sense kelvin2:gnd:@vac2:gnd_nfet_vac2
 
-oppoint: setup layout
+oppoint: setup layout extracted
 	$(PYTHON) benches/collect_oppoint.py -j $(JOBS)
 
 clean:

@@ -4,6 +4,8 @@
 # Run from its output folder, with the GDS, the extraction style and the nets
 # in the environment (Magic takes further arguments as cells to load):
 #   GDS=... STYLE='ngspice(hrhc)' NETS='vac1 gnd' magic -dnull -noconsole -rcfile sky130A.magicrc layout/resistance.tcl
+# CAPS=1 in the environment writes the capacitance of every net as well, for the sign-off netlist;
+# OUT names the netlist written (default rectifier_rc.spice).
 
 foreach name {GDS STYLE NETS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -14,6 +16,8 @@ foreach name {GDS STYLE NETS} {
 set gds $::env(GDS)
 set style $::env(STYLE)
 set nets $::env(NETS)
+set caps [expr {[info exists ::env(CAPS)] && $::env(CAPS) eq "1"}]
+set out [expr {[info exists ::env(OUT)] && $::env(OUT) ne "" ? $::env(OUT) : "rectifier_rc.spice"}]
 
 if {[catch {
     gds read $gds
@@ -37,7 +41,7 @@ if {[catch {
     extresist all
     ext2spice lvs
     ext2spice extresist on
-    ext2spice cthresh infinite
+    ext2spice cthresh [expr {$caps ? 0 : "infinite"}]
     ext2spice -o rectifier_flat.spice
 
     set handle [open rectifier_flat.spice]
@@ -47,7 +51,7 @@ if {[catch {
         set text [regsub -all "(^|\[ \\t\])[string map {. \\.} $net]\\.(\[nt\]\[0-9\]+)" $text "\\1${net}__\\2"]
     }
     set text [regsub -line {^\.subckt rectifier_flat } $text ".subckt rectifier "]
-    set handle [open rectifier_rc.spice w]
+    set handle [open $out w]
     puts -nonewline $handle $text
     close $handle
 } message]} {

@@ -1,0 +1,248 @@
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "post"))
+
+import reduce
+from reduce import ReduceError
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+EXACT = 1e-9
+
+
+def deck(*lines):
+    return "\n".join(["* extracted rectifier", ".subckt rectifier vac1 vac2 vdc vctl gnd", *lines, ".ends rectifier", ""])
+
+
+def nmos(name, drain, source="gnd", width=50, gate="gn1", extra=""):
+    return f"{name} {drain} {gate} {source} gnd {NFET} ad=7 pd=50.28 as=7 ps=50.28 w={width} l=0.5 {extra}".rstrip()
+
+
+def reduced(text, nets, tolerance=0.25):
+    return reduce.reduce(reduce.parse(text), nets, tolerance, min_width=40)
+
+
+def conductances(resistors):
+    total = defaultdict(float)
+    for a, b, ohms in resistors:
+        total[frozenset((a, b))] += 1 / ohms
+    return total
+
+
+def resistance(resistors, first, second):
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)})
+    at = {node: index for index, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in resistors:
+        laplacian[[at[a], at[b]], [at[a], at[b]]] += 1 / ohms
+        laplacian[[at[a], at[b]], [at[b], at[a]]] -= 1 / ohms
+    drive = np.zeros(len(nodes))
+    drive[at[first]], drive[at[second]] = 1.0, -1.0
+    return drive @ np.linalg.pinv(laplacian) @ drive
+
+
+def run_main(monkeypatch, tmp_path, text, *arguments):
+    source, out = tmp_path / "rectifier_full.spice", tmp_path / "rectifier.spice"
+    if text is not None:
+        source.write_text(text)
+    monkeypatch.setattr(sys, "argv", ["reduce.py", str(source), "-o", str(out), "--min-width", "40", *arguments])
+    return reduce.main(), out
+
+
+# wire networks
+
+def test_ladder_keeps_the_path_sums():
+    text = deck("R1 vdc vdc__n1 1", "R2 vdc__n1 vdc__n2 2", "R3 vdc__n2 vdc__t1 3",
+                nmos("X1", "vdc__t1", width=4), nmos("X2", "vdc__n1", width=4))
+    net, summary, _ = reduced(text, ["vdc"])
+    assert [device.name for device in net.devices] == ["X1", "X2"] and summary == []
+
+    # vdc -1- n1 -(2 + 3)- t1, nothing straight from vdc to t1
+    links = conductances(net.resistors)
+    assert links[frozenset(("vdc", "vdc__n1"))] == pytest.approx(1.0, rel=EXACT)
+    assert links[frozenset(("vdc__n1", "vdc__t1"))] == pytest.approx(1 / 5, rel=EXACT)
+    assert links.get(frozenset(("vdc", "vdc__t1")), 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert resistance(net.resistors, "vdc", "vdc__t1") == pytest.approx(6.0, rel=EXACT)
+    assert resistance(net.resistors, "vdc", "vdc__n1") == pytest.approx(1.0, rel=EXACT)
+
+
+def test_star_keeps_pairwise_resistance():
+    text = deck("R0 vdc vdc__centre 0.5", "Ra vdc__centre vdc__t1 1", "Rb vdc__centre vdc__t2 2",
+                "Rc vdc__centre vdc__t3 4", *(nmos(f"X{n}", f"vdc__t{n}", width=4) for n in (1, 2, 3)))
+    net, _, _ = reduced(text, ["vdc"])
+    expected = {
+        ("vdc", "vdc__t1"): 1.5, ("vdc", "vdc__t2"): 2.5, ("vdc", "vdc__t3"): 4.5,  # R0 + Ra, ...
+        ("vdc__t1", "vdc__t2"): 3.0, ("vdc__t1", "vdc__t3"): 5.0, ("vdc__t2", "vdc__t3"): 6.0,  # Ra + Rb, ...
+    }
+    for (first, second), ohms in expected.items():
+        assert resistance(net.resistors, first, second) == pytest.approx(ohms, rel=EXACT)
+
+
+def test_zero_ohm_joins_nodes():
+    text = deck("R1 vdc vdc__a 2", "R2 vdc__a vdc__t1 0", nmos("X1", "vdc__t1", width=4))
+    net, _, _ = reduced(text, ["vdc"])
+    assert resistance(net.resistors, "vdc", "vdc__t1") == pytest.approx(2.0, rel=EXACT)
+
+
+# segments of power fingers
+
+@pytest.mark.parametrize("straps, tolerance, expected", [
+    ((3, 3, 3), 0.25, 2.0),  # identical wiring: 1 + 3 / 3
+    ((2, 4, 6), 1.0, 7 / 3),  # paths 5/3 to 3 ohm: 1 + (2 + 4 + 6) (1/3)^2
+])
+def test_fingers_merge_with_the_equal_split_resistance(straps, tolerance, expected):
+    text = deck("R0 vdc vdc__c 1", *(f"R{n} vdc__c vdc__t{n} {ohms}" for n, ohms in enumerate(straps, 1)),
+                *(nmos(f"X{n}", f"vdc__t{n}") for n in (1, 2, 3)))
+    net, summary, _ = reduced(text, ["vdc"], tolerance)
+    [device] = net.devices
+    assert device.name == "Xseg0" and device.parameters["m"] == 3
+    assert [parts for *_, parts, _ in summary] == [[3]]
+    [terminal] = [node for node in device.nodes if node.startswith("vdc")]
+    assert resistance(net.resistors, "vdc", terminal) == pytest.approx(expected, rel=EXACT)
+
+
+def test_fingers_on_different_gates_stay_apart():
+    text = deck("R1 vdc vdc__t1 1", "R2 vdc vdc__t2 1", nmos("X1", "vdc__t1", gate="gn1"), nmos("X2", "vdc__t2", gate="gn2"))
+    net, summary, _ = reduced(text, ["vdc"], tolerance=10)
+    assert sorted(device.nodes[1] for device in net.devices) == ["gn1", "gn2"]
+    assert [device.parameters["m"] for device in net.devices] == [1, 1]
+    assert sorted(parts for *_, parts, _ in summary) == [[1], [1]]
+
+
+@pytest.mark.parametrize("middle, parts", [(8, [2, 1]), (8.000004, [1, 1, 1])])
+@pytest.mark.parametrize("backwards", [False, True])
+def test_merge_tolerance_edge(middle, parts, backwards):
+    # shares of the array current 1/4, 1/4, 1/2 (X3 has m=2), so paths of 4/4 = 1, middle/4 and 16/2 = 8 ohm;
+    # at tolerance 1 a path of 2 ohm is exactly on the edge and 2 + 1e-6 is just past it
+    lines = ["R1 vdc vdc__t1 4", f"R2 vdc vdc__t2 {middle}", "R3 vdc vdc__t3 16",
+             nmos("X1", "vdc__t1"), nmos("X2", "vdc__t2"), nmos("X3", "vdc__t3", extra="m=2")]
+    _, summary, _ = reduced(deck(*(lines[::-1] if backwards else lines)), ["vdc"], tolerance=1.0)
+    [(_, count, found, spread)] = summary
+    assert count == 3 and found == parts
+    assert spread == pytest.approx(7.0, rel=EXACT)
+
+
+UNEVEN = ["R1 vdc vdc__t1 2", "R2 vdc vdc__t2 7", "R3 vdc vdc__t3 8", "R4 vdc vdc__t4 3",
+          *(nmos(f"X{n}", f"vdc__t{n}") for n in (1, 2, 3, 4)),
+          "R9 vdc vdc__t9 5", nmos("X9", "vdc__t9", width=4)]
+
+
+def described(net):
+    rows = []
+    for device in net.devices:
+        ohms = [resistance(net.resistors, "vdc", node) for node in device.nodes if node.startswith("vdc__")]
+        rows.append((device.parameters.get("m", 1), *np.round(ohms, 9)))
+    return sorted(rows)
+
+
+def test_segments_do_not_depend_on_line_order():
+    # paths 0.5, 1.75, 2, 0.75 ohm at a quarter each: t1 with t4 and t2 with t3 at tolerance 1,
+    # (2 + 3) / 4 and (7 + 8) / 4 with equal current per finger
+    forward, summary, _ = reduced(deck(*UNEVEN), ["vdc"], tolerance=1.0)
+    backward, again, _ = reduced(deck(*UNEVEN[::-1]), ["vdc"], tolerance=1.0)
+    assert described(forward) == described(backward) == [(1, 5.0), (2, 1.25), (2, 3.75)]
+    assert [parts for *_, parts, _ in summary] == [parts for *_, parts, _ in again] == [[2, 2]]
+
+
+def test_written_text_does_not_depend_on_line_order():
+    texts = [reduce.text_of(reduced(deck(*lines), ["vdc"], tolerance=1.0)[0], None, ["rectifier"])
+             for lines in (UNEVEN, UNEVEN[::-1])]
+    assert texts[0] == texts[1]
+
+
+def test_junction_areas_stay_on_their_net():
+    # the edge fingers of the layout, one written drain first and one source first
+    text = deck("R1 vac2 vac2__t1 1", "R2 vac2 vac2__t2 1",
+                f"X1 vac2__t1 gn2 gnd gnd {NFET} ad=15.5 pd=50.62 as=31.25 ps=101.25 w=50 l=0.5",
+                f"X2 gnd gn2 vac2__t2 gnd {NFET} ad=31.25 pd=101.25 as=15.5 ps=50.62 w=50 l=0.5")
+    net, _, _ = reduced(text, ["vac2"])
+    [device] = net.devices
+    side = "ad" if device.nodes[0].startswith("vac2") else "as"
+    assert device.parameters[side] == pytest.approx(15.5, rel=EXACT)
+
+
+def test_finger_on_the_label_node():
+    # paths of 0 and 0.5 ohm, so two segments at any tolerance
+    text = deck("R1 gnd gnd__t1 1", nmos("X1", "vdc", source="gnd"), nmos("X2", "vdc", source="gnd__t1"))
+    _, summary, _ = reduced(text, ["gnd"], tolerance=1.0)
+    assert [parts for *_, parts, _ in summary] == [[1, 1]]
+
+
+# capacitors
+
+def test_capacitors():
+    text = deck("R1 vdc vdc__t1 1", nmos("X1", "vdc__t1", width=4),
+                "C1 vdc__t1 gnd 5f", "C2 vdc gnd 2f", "C3 vdc vac2 1f", "C4 vac2 vdc 2f")
+    net, _, counts = reduced(text, ["vdc"])
+    assert [(a, b) for a, b, _ in net.capacitors] == [("gnd", "vdc"), ("vac2", "vdc")]
+    assert [farads for *_, farads in net.capacitors] == pytest.approx([2e-15, 3e-15], rel=EXACT)
+    assert counts["spread capacitance dropped"] == pytest.approx(5e-15, rel=EXACT)
+
+
+# broken input
+
+@pytest.mark.parametrize("lines, nets, message", [
+    (["R1 a b 1x2"], ["vdc"], "line 3: 1x2 is not a number"),
+    (["R1 vdc vdc__t1 -1"], ["vdc"], "line 3: a negative value"),
+    (["R1 vdc vdc__t1 1", "R2 vdc__t1 gnd__a 1"], ["vdc"], "joins net vdc to net gnd"),
+    (["R1 vdc vdc__t1 1", "R2 gnd gnd__a 1"], ["vdc"], "not among the nets asked for"),
+    (["R1 vdc vdc__t1 1", nmos("X1", "vdc__t1", width=4)], ["vdc", "vac2"], "net vac2 carries no resistor"),
+    (["R1 vdc vdc__t1 1", nmos("X1", "vdc__t9", width=4)], ["vdc"], "device terminal vdc__t9"),
+    (["R1 vdc__a vdc__t1 1", nmos("X1", "vdc__t1", width=4)], ["vdc"], "label node vdc"),
+])
+def test_broken_netlists_fail(lines, nets, message):
+    with pytest.raises(ReduceError, match=message):
+        reduced(deck(*lines), nets)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* empty\n", "no subckt rectifier"),
+    (".subckt rectifier vdc gnd\nR1 vdc vdc__t1 1\n", "no .ends"),
+    (".subckt inverter a y\n.ends\n", "line 1"),
+])
+def test_broken_decks_fail(text, message):
+    with pytest.raises(ReduceError, match=message):
+        reduce.parse(text)
+
+
+def test_missing_file_fails(monkeypatch, tmp_path, capsys):
+    code, out = run_main(monkeypatch, tmp_path, None, "--net", "vdc")
+    assert code == 1 and not out.exists()
+    assert "rectifier_full.spice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("island", [
+    pytest.param(["R2 vdc__t2 vdc__x 1"], id="dangling"),
+    pytest.param(["R2 vdc__t2 vdc__x 1", "R3 vdc__x vdc__y 0.3"], id="chain"),
+])
+def test_terminal_without_a_path_to_the_label_fails(monkeypatch, tmp_path, capsys, island):
+    text = deck("R1 vdc vdc__t1 1", nmos("X1", "vdc__t1", width=4), *island, nmos("X2", "vdc__t2", width=4))
+    code, out = run_main(monkeypatch, tmp_path, text, "--net", "vdc")
+    assert code == 1 and not out.exists()
+    assert capsys.readouterr().err
+
+
+def test_ports_that_are_not_the_extraction_fail(monkeypatch, tmp_path, capsys):
+    text = deck("R1 vdc vdc__t1 1", nmos("X1", "vdc__t1", width=4))
+    code, _ = run_main(monkeypatch, tmp_path, text, "--net", "vdc", "--ports", "vac1", "vdc")
+    assert code == 1
+    assert "are not the extraction's" in capsys.readouterr().err
+
+
+# written netlist
+
+def test_written_netlist(monkeypatch, tmp_path):
+    text = deck("R1 vdc vdc__t1 1", f"X1 a_1_1# gn1 vdc__t1 gnd {NFET} w=4 l=0.5", "C1 a_1_1# gnd 1f")
+    code, out = run_main(monkeypatch, tmp_path, text, "--net", "vdc", "--ports", "gnd", "vdc", "vctl", "vac2", "vac1")
+    assert code == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("* ") and "extracted by the project" in lines[0]
+    assert ".subckt rectifier gnd vdc vctl vac2 vac1" in lines
+    assert f"X1 a_1_1 gn1 vdc__t1 gnd {NFET} w=4 l=0.5" in lines
+    assert "Rw0 vdc vdc__t1 1" in lines and "Cw0 a_1_1 gnd 1e-15" in lines
+    assert "#" not in out.read_text() and lines[-1] == ".ends rectifier"

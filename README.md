@@ -13,9 +13,9 @@ Two commands do everything on a fresh machine, from the repository's root. Both 
 
 CI runs `bash .ci/run`, which is `make test` followed by the list of open items.
 
-`make oppoint` renews the stored starting states of the benches (see `benches/README.md`). It has to be rerun after any change that moves the block's operating point, and takes about 40 minutes on eight cores on the extracted block.
+`make oppoint` renews the stored starting states of the benches (see `benches/README.md`). It has to be rerun after any change that moves the block's operating point, and takes about 40 minutes on six cores.
 
-The sizing of the block and its simulated figures are in `doc/sizing.md`, its layout with the wiring resistance, gate delay and current density in `doc/layout.md`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`. `make wiring` extracts the power nets with wire resistance and prints the resistance from each pin to the devices on it.
+The sizing of the block and its simulated figures are in `doc/sizing.md`, its layout with the wiring resistance, gate delay and current density in `doc/layout.md`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`. The rectifier is signed off on its own extraction with wire resistance on the power, gate and sense nets, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS (Magic, then `post/reduce.py`). `make wiring` extracts the power nets at the high-resistance corner and prints the resistance from each pin to the devices on it.
 
 ## Tools
 
