@@ -58,7 +58,8 @@ def statements(text):
     """Lines with their continuations joined, each with the number of its first line."""
     joined = []
     for line_number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
+        # Magic ends some capacitor lines with a comment such as $ **FLOATING
+        line = line.partition("$")[0].strip()
         if line.startswith("+"):
             if not joined:
                 raise WiringError(f"line {line_number}: a continuation with nothing before it")
@@ -278,9 +279,14 @@ def sense_nodes(devices, net, gate_net):
                    for end in (mos.drain, mos.source) if net_of(end) == net})
 
 
-def figures(text, nets, min_width=40.0, senses=()):
-    """Wiring figures in ohm of the nets named, with sense specs as NAME:NET:GATE_NET:GROUP."""
+def figures(text, nets, min_width=40.0, senses=(), carriers=()):
+    """Wiring figures in ohm of the nets named, with sense specs as NAME:NET:GATE_NET:GROUP. Each net of
+    carriers must hold a resistor, though it gets no figure."""
     resistors, devices = parse(text)
+    wired = {net_of(node) for row in resistors if row[3] > 0 for node in row[1:3]}
+    for net in carriers:
+        if net not in wired:
+            raise WiringError(f"net {net} carries no resistor")
     nets = list(dict.fromkeys(nets))
     specs = []
     for spec in senses:
@@ -334,11 +340,12 @@ def main():
     parser.add_argument("--net", action="append", required=True, dest="nets")
     parser.add_argument("--min-width", type=float, default=40.0, help="um of w times m for a device to draw current")
     parser.add_argument("--sense", action="append", default=[], help="NAME:NET:GATE_NET:GROUP")
+    parser.add_argument("--carries", action="append", default=[], help="a net that must hold a resistor")
     options = parser.parse_args()
 
     try:
         text = Path(options.netlist).read_text()
-        found = figures(text, options.nets, options.min_width, options.sense)
+        found = figures(text, options.nets, options.min_width, options.sense, options.carries)
     except OSError as error:
         print(f"wiring: {options.netlist}: {error.strerror or error}", file=sys.stderr)
         return 1

@@ -394,3 +394,23 @@ def test_command_line_garbled_file_fails(tmp_path):
     code, found, error = run_script(tmp_path, deck("R1 vac1 vac1__a 1k5"), "--net", "vac1")
     assert code != 0 and not found
     assert "line 3" in error
+
+
+# nets that must carry resistance though they get no figure
+
+def test_carrier_with_a_resistor_passes():
+    text = deck(*LADDER, "R9 gn1 gn1__a1 3", nmos("X2", "vac1__t2", "gnd"))
+    assert figures(text, ["vac1"], carriers=["gn1"])["vac1_nfet_gnd_ohm"] > 0
+
+
+@pytest.mark.parametrize("extra", [[], ["R9 gn1 gn1__a1 0"]])
+def test_carrier_without_a_resistor_fails(extra):
+    text = deck(*LADDER, *extra, nmos("X2", "vac1__t2", "gnd"))
+    with pytest.raises(WiringError, match="net gn1 carries no resistor"):
+        figures(text, ["vac1"], carriers=["gn1"])
+
+
+def test_command_line_carrier_without_a_resistor_fails(tmp_path):
+    code, found, error = run_script(tmp_path, deck(*LADDER, nmos("X2", "vac1__t2", "gnd")),
+                                    "--net", "vac1", "--carries", "gn2")
+    assert code == 1 and not found and "gn2 carries no resistor" in error

@@ -35,7 +35,7 @@ The `oppoint` bench makes one state. Where `oppoint.csv` already holds a state o
 
 A restored run sets the node voltages by `.ic` without `uic`. The bias has a second operating point, with about 1.8 mA in the control circuits, and the operating point of a restored run found it from some states of the 50 um layout, which then ran 30 cycles 35 mV low. The stored bias line is therefore given as a `.nodeset`, which steers the operating point to the working solution without holding the node. A state without it is refused by the power bench. The oppoint bench restarts from an older row with vctl - 1.36 V, the schematic's bias line at tt. Each inductor current is set by a current source across the inductor that falls to zero 10 ps after t = 0; the source across L2 also carries the current that R_s2 draws in the operating point. A 1 ps fall stopped ngspice on a too-small step at three ss_hot keys. The inductor voltages jump at t = 0, so the decks integrate with gear, and the states hold only for the step they were made with (`link::maxstep`).
 
-`python3 benches/collect_oppoint.py` renews both files: it measures the input capacitance (repeated until C2 agrees with it within 0.5 pF), runs every key through `signoff sim` on the cores given by `-j` (`make oppoint` gives all of them), and writes the table. On eight cores it took about 50 minutes on the extracted block, restarting from the schematic's states. It simulates the extracted block when `build/gds/rectifier.gds` exists and the schematic otherwise (`--schematic` forces the schematic). When a key gives no state in its sweep, it is run once more on its own. `python3 benches/collect_oppoint.py --collect` keeps the input capacitance and the sweeps already in `build/oppoint/` and reruns only the keys that are missing, for a table that one stubborn key held up. The power bench refuses a state whose C2 differs from `input_cap.csv`, or that was made on the schematic for a run on the extracted block (or the reverse), because the extracted block's input capacitance differs.
+`python3 benches/collect_oppoint.py` renews both files: it measures the input capacitance (repeated until C2 agrees with it within 0.5 pF), runs every key through `signoff sim` on the cores given by `-j` (`make oppoint` gives all of them), and writes the table. On six cores it took 37 minutes on the netlist with wire resistance, restarting from the capacitance-only states. It simulates the extracted block when `build/gds/rectifier.gds` exists and the schematic otherwise (`--schematic` forces the schematic). When a key gives no state in its sweep, it is run once more on its own. `python3 benches/collect_oppoint.py --collect` keeps the input capacitance and the sweeps already in `build/oppoint/` and reruns only the keys that are missing, for a table that one stubborn key held up. The power bench refuses a state whose C2 differs from `input_cap.csv`, or that was made on the schematic for a run on the extracted block (or the reverse), because the extracted block's input capacitance differs.
 
 ## Power bench
 
@@ -60,3 +60,9 @@ The block is extracted flat, so device currents cannot be probed. The drain curr
 The current zero of the off-delay is found by extending a line fitted to the drain current over the 1 ns before the gate leaves 90 % of vdc. After an early turn-off C2 takes the leftover current, so the drain current ends with the gate edge and a zero looked for after the edge reads a few tenths of a ns instead of the real delay. `off_delay_signed_ns` and `on_delay_signed_ns` keep the sign of the worst value (positive is late).
 
 Input cycles are counted from the start of the run, which is a rising zero crossing of v(vac1, vac2). The pulse windows lag them by a quarter period, so that a turn-on edge near the crossing does not fall on a window boundary.
+
+## Wiring bench
+
+The `wiring` bench of `signoff/rectifier.toml` runs `post/wiring.py` on `$SIGNOFF_NETLIST`, the reduced extraction with wire resistance that the block is signed off on (`make extracted`, see `doc/layout.md`). It prints, for each power array, the resistance from the pin to the device terminals, taken as the power in the net's resistors when 1 A leaves the pin and the fingers draw it in proportion to their width (`NET_KIND_FARNET_ohm`, for example `vac1_nfet_gnd_ohm` for vac1 to the MN1 drains), the same with the terminals tied together (`..._short_ohm`), and the Kelvin figures `kelvin1` and `kelvin2`. Only devices of 500 um (w x m) or more count as power arrays, which leaves out the drivers. A net given with `--net` or `--carries` that holds no resistor fails the bench, so an extraction that has lost the wiring of vac1, vac2, vdc, gnd, gn1 or gn2 can't pass. The netlist carries the typical extraction at every corner, so the figures are the same at the three corners.
+
+The rows `wiring_*` hold each pin-to-array figure to 0.1 ohm and each Kelvin figure to 0.02 ohm. The figure includes the diffusion contacts and Magic's diffusion resistance, which the 0.1 ohm of metal and vias does not, so a row that passes also meets the limit.
