@@ -22,7 +22,7 @@ The top cell names the power NMOS gates gn1 and gn2 and the bias line vbp.
 | MP1, MP2 | 50 | 0.5 | 120 | 6000 each |
 | MN1, MN2 | 50 | 0.5 | 22 | 1100 each |
 
-The power devices are drawn with 50 um fingers, which keeps the gate delay of a finger contacted at both ends near 0.05 ns (`doc/layout.md`). The extracted block has one device per finger, 359 devices in all. The sweeps below were run with 50 um fingers of the same total width.
+The power devices are drawn with 50 um fingers, which keeps the gate delay of a finger contacted at both ends near 0.05 ns (`doc/layout.md`). Magic extracts one device per finger, 359 devices in all, and the netlist that is signed off merges each array into one device with wire resistance on its nets, 55 devices in all (`doc/layout.md`). The sweeps below were run with 50 um fingers of the same total width.
 
 ### Comparator
 
@@ -117,19 +117,41 @@ Delays run from vac crossing 0 V to the gate crossing vdc/2. The gate pulses exa
 
 ### Extracted block
 
-The sign-off runs the power bench on the block extracted from its layout, capacitance only (`signoff run signoff/rectifier.toml` on the 50 um layout, figures from the power bench's log of each condition). At 500 ohm:
+The sign-off runs the power bench on the block extracted from its layout with wire resistance on the power, gate and sense nets (`make extracted`, `doc/layout.md`), from states stored on the same netlist (`make oppoint`). The figures are from the power bench's log of each condition in `signoff run signoff/rectifier.toml`. At 500 ohm:
 
 | figure | tt, 3.0 V | ss_hot, 3.0 V | ff_cold, 3.0 V | ss_hot, 1.8 V |
 |---|---|---|---|---|
-| PCE (%) | 78.0 | 71.1 | 82.7 | 54.0 |
-| VCR | 0.828 | 0.817 | 0.856 | 0.739 |
-| reverse current (mA) | 52.7 | 61.4 | 47.4 | 40.8 |
-| off-delay, signed (ns) | 6.2 | 8.0 | 5.1 | 19.1 |
-| on-delay, signed (ns) | 3.9 | 4.7 | 3.3 | 7.0 |
-| control current (uA) | 72.0 | 64.5 | 77.3 | 59.4 |
-| ripple (mV) | 172 | 199 | 154 | 145 |
+| PCE (%) | 76.0 | 67.7 | 80.9 | 50.3 |
+| VCR | 0.822 | 0.788 | 0.851 | 0.702 |
+| reverse current (mA) | 52.6 | 61.8 | 46.3 | 41.6 |
+| off-delay, signed (ns) | 6.2 | 7.8 | 5.3 | 13.6 |
+| on-delay, signed (ns) | 4.0 | 4.7 | 3.4 | 7.1 |
+| control current (uA) | 74.4 | 69.5 | 79.8 | 63.9 |
+| ripple (mV) | 173 | 202 | 154 | 149 |
 
-The extracted comparator and driver are slower than the schematic's, because the schematic carries no junction area and none of the wiring. Against the first layout (100 um fingers in one row, 82.1 % at tt) the turn-off is about 0.9 ns later at tt and PCE is 4 points lower with capacitance alone. Each driver now reaches its MN through a 2 um metal3 line of about 60 um, and the MN gate carries its rails and straps, but the share of that in the delay has not been separated. With wire resistance the first layout read 56 % (`doc/layout.md`). Note that the turn-off is late by 5 ns to 19 ns, so the reverse current and the loss in MN are well above the schematic's. The compensation loops have to cover these delays, so the range of the offset devices is sized from the extracted figures, not from the schematic's.
+With capacitance only, from the states of that netlist, PCE read 78.0 %, 71.1 % and 82.7 % at 3.0 V.
+
+`study/wiring/loss.py` reruns a power run's deck with the drain current of each power device and every node of the wire resistors saved, and splits the loss over cycles 21 to 30. A device's channel loss is |v_ds| x |i_d| across its own terminals, the wiring loss is the power in the wire resistors, and the control power is vdc times the current into vctl. The contacts are each array's rms current squared times its drain and source contacts from their cut counts (0.110 ohm for one MN, 185 ohm per n+ cut, and 0.129 ohm for one MP, 585 ohm per p+ cut), and they are taken out of the wiring line. What remains is the gate drive and the rest of the driver supply.
+
+```
+signoff sim signoff/rectifier.toml power --corner tt --at vdd=3 --at rl=500 --out build/loss_tt
+python3 study/wiring/loss.py build/loss_tt/spec/power/tt_rl_500.0_vdd_3.0 --rl 500 --contacts 0.10964 0.12851
+```
+
+| loss at 3.0 V, 500 ohm (mW) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| input | 23.69 | 26.61 | 22.24 |
+| output | 18.00 | 18.01 | 18.00 |
+| MN conduction, both | 2.70 | 4.56 | 1.73 |
+| MP conduction, both | 1.17 | 1.86 | 0.77 |
+| contacts, all four arrays | 0.25 | 0.30 | 0.21 |
+| wiring, metal, vias and diffusion | 0.82 | 0.95 | 0.77 |
+| control | 0.22 | 0.21 | 0.24 |
+| gate drive and other | 0.53 | 0.71 | 0.52 |
+
+The wiring splits into 0.44 mW on vac1 and vac2, 0.20 mW on vdc, 0.27 mW on gnd and 0.16 mW on the MN gate nets at tt. The gate nets carry the poly of the fingers, so part of the gate drive shows up there. As a hand check, the rms current of MN1 (22.9 mA at tt) squared times the equal-split resistance from vac1 to MN1 (0.217 ohm) gives 0.114 mW, against 0.116 mW in the vac1 resistors while vac1 is below vdc/2 (1.8 % apart, 3.1 % at ss_hot). The branch of vac1 that feeds the MP2 gates adds 0.067 mW at tt.
+
+Note that the turn-off is late by 5 ns to 14 ns, so the reverse current and the loss in MN are well above the schematic's. The compensation loops have to cover these delays, so the range of the offset devices is sized from the extracted figures, not from the schematic's. The extracted comparator and driver are slower than the schematic's, because the schematic carries no junction area and none of the wiring.
 
 ### Power device sizing
 
@@ -170,7 +192,7 @@ A 300 um MN, near the power_nmos_quarter fault, reads PCE 91.0 % at tt and VCR 0
 ngspice -b study/sizing/input_cap.spice
 ```
 
-The small-signal differential capacitance at vac1/vac2 at 13.56 MHz is 7.2 pF to 9.3 pF over the bias points in the deck. The schematic has no junction area, so the extracted value will be higher. The large-signal value of the schematic was 21.5 pF at tt, which gives C2 = 437.7 pF. With that C2 the decks above move by at most 0.002 in VCR and 0.1 point in PCE (tt at 3.0 V, ss_hot at 1.8 V, and the zero-delay run at ss_hot), so the sizing holds. The extracted block measures 36.4 pF (`benches/input_cap.csv`, made by `make oppoint`), and its benches run with C2 = 422.8 pF.
+The small-signal differential capacitance at vac1/vac2 at 13.56 MHz is 7.2 pF to 9.3 pF over the bias points in the deck. The schematic has no junction area, so the extracted value will be higher. The large-signal value of the schematic was 21.5 pF at tt, which gives C2 = 437.7 pF. With that C2 the decks above move by at most 0.002 in VCR and 0.1 point in PCE (tt at 3.0 V, ss_hot at 1.8 V, and the zero-delay run at ss_hot), so the sizing holds. The block extracted with wire resistance measures 43.9 pF (`benches/input_cap.csv`, made by `make oppoint`), and its benches run with C2 = 415.3 pF.
 
 ### Bias
 
@@ -201,7 +223,7 @@ At tt and 3.3 V the current stays within +4.6 % and -6.7 % of its 27 C value. Th
 time ngspice -b study/sizing/timing_tt.spice
 ```
 
-Thirty cycles of the schematic at tt take 15.6 s on one core. The same 30 cycles of the extracted 50 um block (capacitance only) take 126 s of ngspice on one core (the power bench's deck at tt, 3.0 V, 500 ohm, rerun alone with `set num_threads=1` on a machine with five other runs), against the 55 s of the review's run-time budget.
+Thirty cycles of the schematic at tt take 15.6 s on one core. The same 30 cycles of the extracted 50 um block took 126 s with capacitance only, one device per finger. The netlist that is signed off, with wire resistance and each array merged into one device, takes 33.6 s (`doc/layout.md`), against the 55 s of the review's run-time budget.
 
 ## Open points
 
@@ -211,4 +233,3 @@ Thirty cycles of the schematic at tt take 15.6 s on one core. The same 30 cycles
 | bias current | The bias cell draws 13.3 uA against the 8 uA budget. MP3 can go to m = 1, which saves 3 uA, but the loop must be checked again. |
 | bias start-up | The leak of MP4 (0.3 uA at 1.8 V, 1.6 uA at 3.3 V) charges C1 slowly, so the bias takes about 12 us (160 cycles) to start from a 1.8 V ramp. The start-up bench has 350 cycles, so this is counted in settle_cycles. |
 | junction area | The cells carry W, L and m only, so the schematic has no junction capacitance and no body diodes. Start-up through the body diodes and the input capacitance are only seen after extraction. |
-| run time | The extracted block has one device per finger (284 power fingers), and a 30-cycle run takes 126 s on one core, over the 55 s budget. |
