@@ -95,6 +95,14 @@ Findings of the review of the power path
      - failing case
      - status
      - how it is held
+   * - P1
+     - The capacitance-only netlist took 48 s for a 30-cycle run, and the run with signoff's full wire resistance 18 min 47 s, against the 55 s that lets about 83 runs and the extraction end within 60 minutes on two cores.
+     - fixed in the extraction
+     - The block is signed off on its own extraction (``make extracted``), reduced by ``post/reduce.py``: each resistive net is reduced to its kept nodes by a Schur complement, each power array and each driver device is merged into one device, and couplings under 0.1 % of the strongest path at both ends are dropped. The netlist has 55 devices and 603 resistors, and a 30-cycle power run takes 33.6 s on one core. The run times of the other merges tried are in ``doc/layout.md``. ``.ci/run`` on a clean clone with an empty HOME took 871 s on two cores (``taskset -c 0,1``, commit b208792). Against signoff's full ``rc`` netlist of the same layout, from the same stored state, at tt, 3.0 V and 500 ohm, the reduced netlist reads PCE 75.63 % against 75.20 %, VCR 0.8204 against 0.8184, off-delay 6.32 ns against 6.48 ns and on-delay 3.99 ns against 4.04 ns, each inside its tolerance (``doc/layout.md``, both runs named there).
+   * - P2
+     - With a finite tolerance Magic writes no resistance for a net whose wiring is below its strongest device, so a good power path, and one that has regressed to 1.5 ohm, both read 0 ohm.
+     - fixed in the extraction
+     - ``layout/resistance.tcl`` sets ``extresist include`` for vac1, vac2, vdc, gnd, gn1 and gn2, then ``threshold 0``, ``simplify off`` and ``extresist all``. ``post/reduce.py`` fails when a net asked for carries no resistor, and the ``wiring`` bench fails when any of the six carries none in the netlist that is signed off (``tests/test_wiring.py``, ``tests/test_reduce.py``). The rows ``wiring_*`` hold each power path to 0.1 ohm and the shared gnd to 0.02 ohm. The planted fault ``vac1_strap_narrow`` raises vac1 to MN1 to 0.851 ohm in the reduced netlist, and ``wiring_vac1_mn`` fails on it. That row fails on the unfaulted layout too (0.217 ohm), so the fault stays pending. The equal-split resistance of each path is the same in the reduced netlist as in Magic's full network to 1e-5 ohm.
    * - P3
      - A 100 um by 0.5 um finger contacted at both ends lags 0.20 ns at its centre, twice the 0.1 ns rule, and Magic extracts each finger's gate as one terminal, so no netlist shows it.
      - fixed in the layout

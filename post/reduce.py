@@ -38,7 +38,6 @@ class Device:
     nodes: list
     model: str
     parameters: dict = field(default_factory=dict)
-    words: list = field(default_factory=list)
 
     @property
     def mos(self):
@@ -99,7 +98,7 @@ def parse(text, subckt="rectifier"):
                     if not key or not equal:
                         raise ValueError(f"{word} is not a key=value parameter")
                     parameters[key.lower()] = number(value)
-                devices.append(Device(words[0], words[1:first - 1], words[first - 1], parameters, words))
+                devices.append(Device(words[0], words[1:first - 1], words[first - 1], parameters))
             else:
                 raise ValueError("not a statement this script reads")
         except ValueError as error:
@@ -398,7 +397,7 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
         if device.name in member_of:
             continue
         devices.append(Device(device.name, [names.get(node, node) for node in device.nodes], device.model,
-                              dict(device.parameters), device.words))
+                              dict(device.parameters)))
     for number, part in enumerate(merged_devices):
         first, nodes = part[0]
         counts_m = [device.parameters.get("m", 1) for device, _ in part]

@@ -56,18 +56,67 @@ The Kelvin figure is the voltage between the comparator's reference source and t
 
 ## Sign-off netlist with wire resistance
 
-signoff's full resistance extraction (`parasitics = "rc"`, typical corner) was run once on the power bench at tt, 3.0 V and 500 ohm, from the same stored state as the capacitance-only run of the sign-off.
+The block is signed off on its own extraction, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS and which the `extracted` key of the rectifier's cell in `signoff/rectifier.toml` names. Every fault's build command rebuilds it too, so that a layout fault is simulated on its own wiring.
 
-| figure | capacitance only | with wire resistance |
+Magic first extracts the block flat at the typical style `ngspice()` (`layout/resistance.tcl` with `CAPS=1`), with resistance on vac1, vac2, vdc, gnd, gn1 and gn2 (`extresist include` for each net, `threshold 0`, `simplify off`, `extresist all`) and capacitance on every net (`ext2spice cthresh 0`). The sense lines of each comparator are part of vac1, vac2 and gnd. No tolerance is set, because a finite one drops every net whose wiring is below its strongest device, which is the whole of a good power path. `post/reduce.py` then reduces the result.
+
+| | Magic | reduced |
 |---|---|---|
-| PCE | 78.0 % | 75.2 % |
-| VCR | 0.828 | 0.818 |
-| mean VDC over cycles 21 to 30 | 3.000 V | 2.948 V, drifting 0.75 mV |
-| iq | 72.0 uA | 74.2 uA |
-| residual off-delay | 6.18 ns | 6.48 ns |
-| run time, one core | 126 s | about 100 min |
+| devices | 359 | 55 |
+| resistors | 290,630 | 603 |
+| capacitors | 152,315 | 127 |
+| capacitance | 20.4 pF | 10.0 pF |
+| time on one core | 57 s | 16 s |
 
-The first layout lost 26 points to its wiring (82.1 % to 56.0 %). This one loses 2.8 points, against a target of 2, and iq moves by 3 %, within its 10 %. The full netlist holds 25,510 resistors, and its run cannot serve the sign-off, which is the reduction's task.
+Each resistive net is reduced to its label node and its device terminals by a Schur complement of its conductance matrix, with one sparse factorisation of the eliminated nodes and one solve for each kept node. The fingers of each array are then merged into segments, each one device with m fingers. A finger's figure is the resistance from the label node to its drain plus that to its source with the whole array drawing current, and fingers join a segment while that figure is at most twice the first finger's (`--tolerance 1`). The terminal nodes of a segment become one node, whose impedance to the rest of the net is the mean over its fingers weighted by width. A current that the fingers share in proportion to their width therefore sees the same resistance as in the full network. A coupling under 0.1 % of the strongest path at both of its ends is dropped (`--sparsify 1e-3`). Averaging over a segment can leave a coupling of the wrong sign, which is dropped as well. The largest is 1.6 % of its path, on gnd where the driver fingers merge. The pieces of a net keep the names `NET__*`, so probes and `.ic` reach the label node `NET`.
+
+Magic writes the capacitance of each resistive net twice, once lumped at its label node, as an extraction without resistance does, and once spread over the nodes of its resistor network from the area of each piece without shielding (2.90 pF on vac1, whose capacitance to the substrate is 0.62 pF). The reduction keeps the lumped values only, 10.0 pF in all, close to the 9.3 pF of signoff's own extraction.
+
+The equal-split resistance of every power path, and the Kelvin figures, are the same in the reduced netlist as in Magic's full network to 1e-5 ohm (`post/wiring.py` on `build/rc/full/rectifier_full.spice` and on `build/rc/rectifier.spice`). At the typical corner they are:
+
+| path | pin to terminals (ohm) |
+|---|---|
+| vac1 to MN1 drains | 0.217 |
+| vac1 to MP1 drains | 0.099 |
+| vdc to MP1 sources | 0.159 |
+| vdc to MP2 sources | 0.160 |
+| gnd to MN1 sources | 0.211 |
+| gnd to MN2 sources | 0.212 |
+| Kelvin share of gnd, each side | 0.125 |
+
+The `wiring` bench prints these from the netlist that is signed off (`benches/README.md`), and the rows `wiring_*` hold them. The planted fault `vac1_strap_narrow` cuts the metal4 that joins the MN1 drain plate to the via4 array under the vac1 pin down to one 0.8 um line and 60 cuts, which raises vac1 to MN1 to 0.851 ohm (1.061 ohm at the high-resistance corner).
+
+### Merging and run time
+
+The segment count is set by the run time. Ten cycles of the power bench's deck at tt, 3.0 V and 500 ohm were run on one core for each form of the netlist (each alongside three to five other runs on the machine).
+
+| netlist | devices | resistors | 10 cycles |
+|---|---|---|---|
+| one segment per power array, no coupling dropped | 79 | 2243 | 37.3 s |
+| the same, couplings under 0.01 % dropped | 79 | 1378 | 21.8 s |
+| 2, 2, 3 and 3 segments, couplings under 0.01 % dropped | 85 | 1610 | 26.7 s |
+| 2, 2, 6 and 6 segments, couplings under 0.01 % dropped | 91 | 2004 | 42.2 s |
+| one segment per array, drivers merged, under 0.01 % dropped | 61 | 833 | 18.6 s |
+| the same, under 0.1 % dropped | 61 | 688 | 15.0 s |
+| 2, 2, 3 and 3 segments, drivers merged, under 0.1 % dropped | 79 | 1233 | 28.9 s |
+
+Most of the time goes into factoring the matrix. The Schur complement couples every kept node of a net with every other, and each segment adds a row to that dense block. The power arrays with more segments also leave couplings of the wrong sign of up to 43 % of their path on vdc, because the fingers of a segment, sorted by resistance, are not neighbours on the die. The signed-off netlist is merged as in the last row but one, with the junction areas of each finger kept on its own net. It has 55 devices and 603 resistors, and it runs 30 cycles in 33.6 s on one core (`taskset -c 7 ngspice` on the deck of `signoff sim signoff/rectifier.toml power --corner tt --at vdd=3 --at rl=500`), against the 55 s budget.
+
+### Against signoff's full extraction
+
+signoff's full resistance extraction (`parasitics = "rc"` on the same layout, 25,510 resistors) and the reduced netlist were each run once on the power bench at tt, 3.0 V and 500 ohm, from the same stored state (the capacitance-only states of commit b7390f6). The full run is `signoff sim` of a configuration that differs from `signoff/rectifier.toml` only by `parasitics = "rc"` in place of `extracted`, and the reduced one is `signoff sim signoff/rectifier.toml power --corner tt --at vdd=3 --at rl=500` with those states restored.
+
+| figure | capacitance only | full rc | reduced | reduced less full |
+|---|---|---|---|---|
+| PCE | 78.0 % | 75.20 % | 75.63 % | +0.44 point |
+| VCR | 0.828 | 0.8184 | 0.8204 | +0.0021 |
+| off-delay, signed | 6.18 ns | 6.48 ns | 6.32 ns | -0.16 ns |
+| on-delay, signed | 3.9 ns | 4.04 ns | 3.99 ns | -0.05 ns |
+| mean VDC | 3.000 V | 2.948 V | 2.958 V | +10 mV |
+| iq | 72.0 uA | 74.2 uA | 73.9 uA | -0.3 uA |
+| run time, one core | 126 s | about 100 min | 34 s | |
+
+Each difference is inside its tolerance (0.5 point, 0.005, 0.2 ns and 0.2 ns), the PCE with the least room. The reduced netlist carries resistance on six nets only and lumps their capacitance at the label node, and signoff's spreads the capacitance of each net over its pieces and puts resistance on every net. With wire resistance the block loses 2.4 points of PCE against capacitance alone (2.8 points in the full extraction), against the 2 points that the floorplan was to leave, and the miss is listed as `kawlay:layout:wiring`.
 
 ## Gate delay
 
