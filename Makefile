@@ -43,7 +43,7 @@ build/rc/full/rectifier_full.spice: build/gds/rectifier.gds layout/resistance.tc
 		$(MAGIC_RUN) $(CURDIR)/layout/resistance.tcl > resistance.log 2>&1 || (tail -20 resistance.log; exit 1)
 	test -s $@
 
-build/rc/rectifier.spice: build/rc/full/rectifier_full.spice post/reduce.py
+build/rc/rectifier.spice: build/rc/full/rectifier_full.spice post/reduce.py post/wiring.py
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) post/reduce.py $< -o $@ --ports vac1 vac2 vdc vctl gnd \
 		$(SIGNOFF_NETS:%=--net %) --tolerance $(MERGE_TOLERANCE) --sparsify $(SPARSIFY)
 
