@@ -168,13 +168,14 @@ class Net:
         return (reduced + reduced.T) / 2
 
 
-def grouped(reduced, groups, weights, reference):
+def grouped(impedance, groups, weights, reference):
     """Conductance between groups of kept nodes. Each group is one node whose voltage is the weighted mean of
     its members' when each draws its weight's share of the group's current: the impedance matrix seen from
-    the kept nodes (grounded at reference) is averaged over the groups and inverted."""
+    the kept nodes (grounded at reference, whose row and column it holds as zeros) is averaged over the
+    groups and inverted."""
     size = len(groups)
-    others = [index for index in range(reduced.shape[0]) if index != reference]
-    impedance = np.linalg.inv(reduced[np.ix_(others, others)])
+    others = [index for index in range(impedance.shape[0]) if index != reference]
+    impedance = impedance[np.ix_(others, others)]
     at = {node: row for row, node in enumerate(others)}
     ref_group = next(number for number, members in enumerate(groups) if reference in members)
     if groups[ref_group] != [reference]:
@@ -288,14 +289,12 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
     solved = {net: networks[net].reduce(terminals[net]) for net in nets}
     impedances, rows = {}, {}
     for net in nets:
+        # in the order of the kept nodes, the label node first as the reference, with a row and column of zeros
         reduced = solved[net]
-        others = list(range(1, reduced.shape[0]))
-        # the label node is the reference, a last row and column of zeros
-        impedance = np.zeros((reduced.shape[0], reduced.shape[0]))
-        if others:
-            impedance[:-1, :-1] = np.linalg.inv(reduced[np.ix_(others, others)])
+        impedance = np.zeros_like(reduced)
+        impedance[1:, 1:] = np.linalg.inv(reduced[1:, 1:])
         impedances[net] = impedance
-        rows |= {node: row for row, node in enumerate(terminals[net][1:])} | {net: reduced.shape[0] - 1}
+        rows |= {node: row for row, node in enumerate(terminals[net])}
 
     def drops(nodes, widths):
         """Voltage of each node, in ohm, when 1 A leaves the label node and is drawn by all of them in
@@ -348,7 +347,7 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
         reference = position[net]
         index_groups = [[position[node] for node in group] for group in groups]
         shares = [[width.get(node, 1.0) for node in group] for group in groups]
-        conductance = grouped(solved[net], index_groups, shares, reference)
+        conductance = grouped(impedances[net], index_groups, shares, reference)
         for number, group in enumerate(groups):
             label = group[0] if len(group) == 1 else f"{net}__s{number}"
             for node in group:
@@ -403,7 +402,7 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
         counts_m = [device.parameters.get("m", 1) for device, _ in part]
         parameters = {key: float(np.average([device.parameters.get(key, 0.0) for device, _ in part], weights=counts_m))
                       for key in first.parameters if key != "m"}
-        parameters["m"] = sum(device.parameters.get("m", 1) for device, _ in part)
+        parameters["m"] = sum(counts_m)
         devices.append(Device(f"Xseg{number}", [names.get(node, node) for node in nodes], first.model, parameters))
     capacitors = [(a, b, farads) for (a, b), farads in sorted(coupled.items())]
     return Netlist(netlist.name, netlist.ports, devices, out_resistors, capacitors), summary, counts

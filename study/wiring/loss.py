@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "post"))
 import waveforms
 from waveforms import PostError
+import wiring
 from wiring import net_of
 from wiring import number as wire_number
 
@@ -24,14 +25,10 @@ LOG_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulati
 
 
 def statements(text):
-    joined = []
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            joined.append(line)
-    return joined
+    try:
+        return [line for _, line in wiring.statements(text)]
+    except wiring.WiringError as error:
+        raise PostError(str(error)) from None
 
 
 def subckt(text, name):
