@@ -103,7 +103,11 @@ def main():
     if missing:
         sys.exit("collect_oppoint: no state for " + ", ".join(f"{c} {v:g} V {r:g} ohm" for c, v, r in missing)
                  + "; see build/oppoint/sweep*")
-    rows = [found[key] | {"netlist": netlist} for key in keys]
+    wrong = [key for key in keys if found[key].get("netlist") != netlist]
+    if wrong:
+        sys.exit("collect_oppoint: the state of " + ", ".join(f"{c} {v:g} V {r:g} ohm" for c, v, r in wrong)
+                 + f" was not made on the {netlist} netlist")
+    rows = [found[key] for key in keys]
     write(ROOT / "benches" / "oppoint.csv", rows, f"bench oppoint through signoff sim on the {netlist} netlist")
     print(f"wrote benches/oppoint.csv with {len(rows)} states")
 

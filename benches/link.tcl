@@ -72,6 +72,14 @@ proc link::oppoint {table corner vdd rl} {
     fail "$table has no entry for $key; run make oppoint"
 }
 
+# a netlist that names itself extracted in its title lines is the block's layout
+proc link::netlist_kind {} {
+    set handle [open [setting NETLIST]]
+    set head [read $handle 200]
+    close $handle
+    return [expr {[string match -nocase "*extracted*" $head] ? "extracted" : "schematic"}]
+}
+
 # primary is the source card, driving node p0
 proc link::deck {primary rl c2 extra} {
     variable fs

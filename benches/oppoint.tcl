@@ -12,12 +12,10 @@ set startup_cycles 220
 set freeze 160
 set gain 5e4
 
-# each trim pass runs from the last state at a corrected amplitude
+# each trim pass runs from the last state at a corrected amplitude; post/oppoint.py judges
+# whether a state is settled
 set trim_cycles 80
-set trim_passes 10
-set tolerance 0.001
-set settled 0.0005
-set loose 0.005
+set trim_passes 6
 
 # a first pass has no measured input capacitance yet
 if {[file exists [file join $link::root benches input_cap.csv]]} {
@@ -47,8 +45,8 @@ proc record {name cycles args} {
     global folder corner vdd rl c2 cin
     set output [link::python [file join $link::root post oppoint.py] [file join $folder $name.raw] \
         --corner $corner --vdd $vdd --rl $rl --c2 $c2 --cin $cin --after [expr {$cycles - 20}] \
-        --out [file join $folder $name.csv] {*}$args]
-    return [link::measures $output {amp_v vdc_mean_v drift_mv}]
+        --netlist [link::netlist_kind] --out [file join $folder $name.csv] {*}$args]
+    return [link::measures $output {amp_v vdc_mean_v drift_mv settled}]
 }
 
 # guess is given only for a row of the table, which may predate the stored bias line
@@ -86,15 +84,9 @@ set history [list [list [dict get $result amp_v] [dict get $result vdc_mean_v]]]
 
 # trim the amplitude until the settled mean VDC is on target
 set pass 0
-while {abs([dict get $result vdc_mean_v] - $vdd) > $tolerance || abs([dict get $result drift_mv]) > 1e3 * $settled} {
+while {![dict get $result settled]} {
     incr pass
     if {$pass > $trim_passes} {
-        # at 2 kohm VDC settles over about 54 cycles, so a key may end near its target and still
-        # drifting; such a state is kept within half of the power bench's 10 mV limits
-        if {abs([dict get $result vdc_mean_v] - $vdd) <= $loose && abs([dict get $result drift_mv]) <= 1e3 * $loose} {
-            incr pass -1
-            break
-        }
         link::fail "mean VDC is [dict get $result vdc_mean_v] V, drift [dict get $result drift_mv] mV after $trim_passes trim passes"
     }
     set state [lindex [link::read_table [file join $folder $name.csv]] 0]

@@ -14,10 +14,11 @@ if {abs([dict get $state c2_pf] - $c2) > 0.01} {
 }
 
 # a state of the schematic does not hold for the extracted block, whose input capacitance differs
-set handle [open [link::setting NETLIST]]
-set netlist [expr {[string match -nocase "*extracted*" [read $handle 200]] ? "extracted" : "schematic"}]
-close $handle
-if {[dict exists $state netlist] && [dict get $state netlist] ne $netlist} {
+set netlist [link::netlist_kind]
+if {![dict exists $state netlist] || [dict get $state netlist] ni {schematic extracted}} {
+    link::fail "the stored state does not say whether it was made on the schematic or the extracted netlist; run make oppoint"
+}
+if {[dict get $state netlist] ne $netlist} {
     link::fail "the stored state is of the [dict get $state netlist], but this run simulates the $netlist netlist; run make oppoint"
 }
 

@@ -111,3 +111,41 @@ Findings of the review of the power path
      - One contact column on each MN stripe puts about 0.11 ohm of diffusion contacts in each of drain and source, most of the wiring budget.
      - fixed in the layout
      - Every MN stripe has two contact columns (``contacts 2``), 3234 cuts on the drain of each MN and 3528 on its source, 0.087 ohm and 0.079 ohm at 280 ohm per cut. ``kawlay/tests/power.test`` checks that every nfet stripe of the array has a contact 0.51 um wide, which holds two columns. ``make wiring`` reports the resistance from each pin to the device terminals with the contacts inside it, and ``doc/layout.md`` gives the contacts apart.
+
+Findings of the read of the post steps
+--------------------------------------
+
+The post steps, benches and tests were read in full and probed with synthetic waveforms and a stand-in simulator. None of these findings made a locked row pass wrongly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - id
+     - failing case
+     - status
+     - how it is held
+   * - M1
+     - A side whose gate never falls in cycles 21 to 30 added no off-delays, so ``off_delay_ns`` came from the other side alone. With gn2 held at 0 V and gn1 1.5 ns late it read 1.53 ns.
+     - fixed in ``post/power.py``
+     - Each side must give one off-delay and one on-delay in every measured cycle, and a side that gives another count makes the figure nan, which fails its row. ``tests/test_post.py`` holds either gate at 0 V or at VDC from cycle 20 with the other 1.5 ns late, and puts a second turn-off on gn2.
+   * - M2
+     - The pulse windows led the cycles by a quarter period and covered 19.75 to 29.75 periods. An extra pulse at 29.85 periods was missed and one at 19.85 was counted.
+     - fixed in ``post/waveforms.py``
+     - The windows are the measured cycles, 20 to 30 periods from the rising zero crossing of v(vac1, vac2). No gate turns on near a crossing: at tt, 3.0 V and 500 ohm gn2 conducts from 0.18 to 0.36 of the period and gn1 from 0.69 to 0.86 (``benches/README.md``). ``tests/test_post.py`` adds a pulse at 19.99 periods (not counted) and at 20.005 periods (counted) on each gate, at 29.97 periods on gn1, and in mid-cycle on gn2.
+   * - M3
+     - The power bench compared the netlist of a state only when the table had a ``netlist`` column, and ``post/oppoint.py`` wrote no such column.
+     - fixed in the benches
+     - ``post/oppoint.py`` writes the netlist of every state from the netlist's title lines, ``benches/collect_oppoint.py`` refuses a state of the other netlist, and the power bench refuses a table without the column or with a value other than schematic or extracted. ``tests/test_tables.py`` and ``tests/test_oppoint.py`` hold each case.
+   * - M4
+     - ``benches/README.md`` gave a trim rule of 1 mV and 0.5 mV with six passes, but the bench allowed ten passes and then kept a state up to 5 mV off and 5 mV drifting, and the table kept neither figure.
+     - fixed in the oppoint bench
+     - ``post/oppoint.py`` judges a state settled, ``benches/oppoint.tcl`` allows six trim passes and keeps no looser state, and ``oppoint.csv`` holds ``vdc_mean_v`` and ``drift_mv`` for every key. ``tests/test_tables.py`` checks every row against the rule, and ``tests/test_oppoint.py`` has each limit just inside and just past in both signs. The table was remade with ``make oppoint``: every key settled on its first run from the stored state (12 minutes on six cores).
+   * - M5
+     - Each of eight changes to the post steps passed every test: ``worst()`` ignoring nan, an on-delay edge taken at any distance from the vac crossing, ``load()`` taking NaN, the pulses of one side dropped, the pulse windows moved or left, the reverse-current threshold moved to VDC or its cycle window removed, the mean-VDC window shifted by one cycle, and ``pce_diff_pct`` without its magnitude.
+     - fixed in the tests
+     - ``tests/test_post.py`` has a case for each rule. The same changes, with the side count dropped, the netlist column made optional and the trim rule loosened, were applied to a copy of ``post``, ``benches`` and ``tests`` one at a time, and ``pytest tests/test_post.py tests/test_oppoint.py tests/test_tables.py`` failed on each of the 14.
+   * - M6
+     - The review said the VDC cases sit just inside and just past 10 mV in both directions, but neither had a case at -9.8 mV. The sizing report gave a finger count of another finger width.
+     - fixed in the tests and documents
+     - ``tests/test_post.py`` has -9.8 mV for mean VDC and drift. ``doc/sizing.md`` gives 284 power fingers, 142 on each side, as in the extraction of ``make extracted`` of the 50 um layout.

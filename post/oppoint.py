@@ -11,7 +11,14 @@ import waveforms
 from waveforms import PERIOD, FS, PostError
 
 COLUMNS = ["corner", "vdd", "rl", "amp_v", "phase_deg", "vdc_v", "vac1_v", "vac2_v", "vc1_v", "vc2_v",
-           "il1_a", "il2_a", "vbp_v", "iq_ua", "c2_pf", "cin_pf", "cin_measured_pf"]
+           "il1_a", "il2_a", "vbp_v", "iq_ua", "c2_pf", "cin_pf", "cin_measured_pf", "vdc_mean_v", "drift_mv", "netlist"]
+NETLISTS = ("schematic", "extracted")
+
+# a state is kept when the mean VDC of its last ten cycles is this close to the target
+# and this close to the mean of the ten cycles before
+TOLERANCE = 0.001
+SETTLED = 0.0005
+
 VECTORS = ["v(vdc)", "v(s1)", "v(s2)", "v(p1)", "v(p2)", "i(vsl1)", "i(vsl2)", "i(vs1)", "v(xdut.vbp)", "i(vq)"]
 
 
@@ -51,6 +58,14 @@ def state(waves, after, amplitude, phase):
     return at, found, cin, mean, drift
 
 
+def settled(mean, drift, vdd):
+    """Whether a state with this mean VDC and drift (both in volts) is settled on vdd."""
+    values = (float(mean), float(drift), float(vdd))
+    if not all(math.isfinite(value) for value in values):
+        raise PostError(f"mean {mean}, drift {drift} or target {vdd} is not a number")
+    return abs(values[0] - values[2]) <= TOLERANCE and abs(values[1]) <= SETTLED
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("raw")
@@ -62,18 +77,21 @@ def main():
     parser.add_argument("--after", type=float, required=True)
     parser.add_argument("--amp", type=float)
     parser.add_argument("--phase", type=float, default=0.0)
+    parser.add_argument("--netlist", required=True, choices=NETLISTS)
     parser.add_argument("--out", required=True)
     options = parser.parse_args()
 
     try:
         waves = waveforms.load(options.raw, VECTORS + ["v(amp)"] * (options.amp is None))
         at, found, cin, mean, drift = state(waves, options.after, options.amp, options.phase)
+        done = settled(mean, drift, options.vdd)
     except PostError as error:
         print(f"oppoint: {error}", file=sys.stderr)
         return 1
 
     row = {"corner": options.corner, "vdd": f"{options.vdd:g}", "rl": f"{options.rl:g}", "c2_pf": f"{options.c2:.3f}",
-           "cin_pf": f"{options.cin:.3f}", "cin_measured_pf": f"{cin * 1e12:.3f}"}
+           "cin_pf": f"{options.cin:.3f}", "cin_measured_pf": f"{cin * 1e12:.3f}", "vdc_mean_v": f"{mean:.9g}",
+           "drift_mv": f"{drift * 1e3:.6g}", "netlist": options.netlist}
     row |= {name: f"{number:.9g}" for name, number in found.items()}
     with open(options.out, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
@@ -87,6 +105,7 @@ def main():
     print(f"cycle = {at / PERIOD:.4f}")
     print(f"cin_pf = {cin * 1e12:.4f}")
     print(f"iq_ua = {found['iq_ua']:.3f}")
+    print(f"settled = {int(done)}")
     return 0
 
 

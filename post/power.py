@@ -29,12 +29,19 @@ def figures(waves, rl, vdd, first, last, limit=0.010):
     found["vdc_error_mv"] = abs(mean - vdd) * 1e3
     found["vdc_drift_mv"] = abs(drift) * 1e3
 
+    # a side that stops switching gives fewer edges, and the worst delay must not come from the other side alone
+    cycles = last - first + 1
     reverse, off, on, counts = [], [], [], []
     for side in ("1", "2"):
         vac, current, gate = waves[f"v(vac{side})"], waves[f"i(vs{side})"], waves[f"v(xdut.gn{side})"]
         reverse.append(waveforms.reverse_current(time, vac, vdc, current, start, stop))
-        off += waveforms.off_delays(time, gate, vdc, current, start, stop)
-        on += waveforms.on_delays(time, gate, vdc, vac, start, stop)
+        side_off = waveforms.off_delays(time, gate, vdc, current, start, stop)
+        side_on = waveforms.on_delays(time, gate, vdc, vac, start, stop)
+        for name, delays in (("off", side_off), ("on", side_on)):
+            if len(delays) != cycles:
+                problems.append(f"side {side} gave {len(delays)} {name}-delays in {cycles} cycles")
+        off += waveforms.one_per_cycle(side_off, cycles)
+        on += waveforms.one_per_cycle(side_on, cycles)
         counts += waveforms.pulses(time, gate, vdc, first, last)
     found["i_reverse_ma"] = max(reverse) * 1e3
     inside = (time >= start) & (time <= stop)

@@ -148,17 +148,22 @@ def on_delays(time, gate, vdc, vac, start, stop):
 
 
 def pulses(time, gate, vdc, first, last):
-    """Rising vdc/2 crossings of the gate in each input cycle from first to last.
+    """Rising vdc/2 crossings of the gate in each input cycle from first to last, one window per cycle.
 
-    The windows lag the cycles by a quarter period, so that the turn-on edge of the diode that conducts
-    at the start of a cycle does not sit on a window boundary.
+    A cycle starts at a rising zero crossing of v(vac1, vac2), where neither gate turns on: the diodes
+    start to conduct only once the differential input exceeds VDC.
     """
     rises = crossings(time, gate - vdc / 2, 0.0, +1)
     counts = []
     for cycle in range(first, last + 1):
-        begin = (cycle - 1.25) * PERIOD
-        counts.append(int(np.count_nonzero((rises >= begin) & (rises < begin + PERIOD))))
+        begin, end = cycle_window(cycle, cycle)
+        counts.append(int(np.count_nonzero((rises >= begin) & (rises < end))))
     return counts
+
+
+def one_per_cycle(delays, cycles):
+    """The delays of one side, or a single nan when the side gave other than one delay per measured cycle."""
+    return list(delays) if len(delays) == cycles else [math.nan]
 
 
 def worst_pulses(counts):

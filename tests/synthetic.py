@@ -7,6 +7,7 @@ PERIOD = 1.0 / 13.56e6
 STEP = 20e-12
 EDGE = 0.2e-9
 CONDUCTION = 10e-9
+START = (0.63, 0.13)
 
 
 def ramp(time, at, width, low, high):
@@ -46,11 +47,12 @@ def rectifier(**options):
 
 @functools.lru_cache(maxsize=16)
 def _rectifier(vdd=3.0, off=(0.0, 0.0), on=(0.7e-9, 0.7e-9), peak=(0.06, 0.06), drift=0.0, offset=0.0, cycles=30):
-    """Side 2 conducts in the first half of each cycle and side 1 in the second. VDC ramps by drift volts
+    """Side 2 conducts in the first half of each cycle and side 1 in the second, each from the phase where
+    its vac falls through 0 V in a power run of the block at tt, 3.0 V and 500 ohm. VDC ramps by drift volts
     per cycle around vdd + offset at the middle of the measured cycles."""
     time = np.linspace(0.0, cycles * PERIOD, round(cycles * PERIOD / STEP) + 1)
-    vac1, current1, gate1 = diode(time, PERIOD / 2, vdd, peak[0], on[0], off[0], cycles)
-    vac2, current2, gate2 = diode(time, PERIOD / 50, vdd, peak[1], on[1], off[1], cycles)
+    vac1, current1, gate1 = diode(time, START[0] * PERIOD, vdd, peak[0], on[0], off[0], cycles)
+    vac2, current2, gate2 = diode(time, START[1] * PERIOD, vdd, peak[1], on[1], off[1], cycles)
     middle = 25 * PERIOD
     vdc = vdd + offset + drift * (time - middle) / PERIOD
     return {"time": time, "v(vdc)": vdc, "v(vac1)": vac1, "v(vac2)": vac2, "i(vs1)": current1, "i(vs2)": current2,

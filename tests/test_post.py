@@ -57,8 +57,9 @@ def test_pce_refuses_a_swapped_current_sense(tmp_path):
         waveforms.pce(waves["time"], waves["v(vdc)"], waves["v(vac1)"], waves["v(vac2)"], waves["i(vs2)"], 500.0, START, STOP)
 
 
-def test_pce_diff_reports_the_benchs_error(tmp_path):
-    code, figures, _ = run_post(resistive(tmp_path), pce=88.89)
+@pytest.mark.parametrize("bench", [88.890625, 86.890625])
+def test_pce_diff_reports_the_benchs_error_above_and_below(tmp_path, bench):
+    code, figures, _ = run_post(resistive(tmp_path), pce=bench)
     assert code == 0
     assert figures["pce_diff_pct"] == pytest.approx(1.0, abs=0.01)
 
@@ -113,6 +114,43 @@ def test_worst_keeps_the_sign_of_the_largest_magnitude():
     assert waveforms.worst([0.2e-9, 1.5e-9, -1.0e-9]) == (1.5e-9, 1.5e-9)
 
 
+@pytest.mark.parametrize("delays", [[np.nan, 1.5e-9], [1.5e-9, np.nan], [], [np.nan]])
+def test_worst_of_a_set_with_a_missing_delay_is_nan(delays):
+    assert all(np.isnan(value) for value in waveforms.worst(delays))
+
+
+def stopped(waves, number, level):
+    """The gate of one side held at level from cycle 20 on."""
+    waves = dict(waves)
+    gate = waves[f"v(xdut.gn{number})"]
+    waves[f"v(xdut.gn{number})"] = np.where(waves["time"] > 19.5 * PERIOD, level, gate)
+    return waves
+
+
+@pytest.mark.parametrize("dead", [1, 2])
+@pytest.mark.parametrize("level", [0.0, 3.0])
+def test_a_side_that_stops_switching_fails_both_delays(tmp_path, dead, level):
+    late = tuple(0.2e-9 if number == dead else 1.5e-9 for number in (1, 2))
+    waves = stopped(synthetic.rectifier(off=late), dead, level)
+    code, figures, error = run_post(synthetic.write_raw(tmp_path / "stopped.raw", waves))
+    assert code == 0
+    assert np.isnan(figures["off_delay_ns"]) and np.isnan(figures["on_delay_ns"])
+    assert f"side {dead} gave 0 off-delays in 10 cycles" in error
+    assert figures["vdc_error_mv"] < 0.1
+
+
+def test_a_side_with_an_extra_turn_off_fails_the_off_delay(tmp_path):
+    waves = synthetic.rectifier()
+    time = waves["time"]
+    extra = (time > 24.45 * PERIOD) & (time < 24.47 * PERIOD)
+    waves["v(xdut.gn2)"] = np.where(extra, 3.0, waves["v(xdut.gn2)"])
+    code, figures, error = run_post(synthetic.write_raw(tmp_path / "extra.raw", waves))
+    assert code == 0
+    assert np.isnan(figures["off_delay_ns"])
+    assert "side 2 gave 11 off-delays" in error
+    assert figures["pulses_max"] == 2
+
+
 # on-delay
 
 @pytest.mark.parametrize("late", [-1.5e-9, 1.5e-9])
@@ -125,32 +163,77 @@ def test_on_delay_sees_early_and_late_turn_on(late):
         assert np.allclose(delays, late, atol=0.02e-9)
 
 
+@pytest.mark.parametrize("spacing, accepted", [(0.249, True), (-0.249, True), (0.251, False), (-0.251, False)])
+def test_on_delay_takes_a_gate_edge_only_within_a_quarter_period(spacing, accepted):
+    time = np.linspace(0.0, 30 * PERIOD, 300001)
+    vac = -3.0 * np.sin(2 * np.pi * (time / PERIOD - 0.13))
+    phase = np.mod(time / PERIOD - 0.13 - spacing, 1.0)
+    gate = np.where(phase < 0.03, 3.0, 0.0)
+    delays = waveforms.on_delays(time, gate, np.full_like(time, 3.0), vac, START, STOP)
+    assert len(delays) == 10
+    if accepted:
+        assert np.allclose(delays, spacing * PERIOD, atol=0.02e-9)
+    else:
+        assert all(np.isnan(delays))
+
+
 # pulses
 
-def test_pulses_count_a_second_pulse_and_a_missing_one():
+def pulsed(gate, time, at):
+    return np.where((time > at * PERIOD) & (time < (at + 0.02) * PERIOD), 3.0, gate)
+
+
+def test_pulses_count_one_per_cycle_a_second_pulse_and_a_missing_one():
     waves = synthetic.rectifier()
-    time, gate = waves["time"], waves["v(xdut.gn1)"].copy()
-    counts = waveforms.pulses(time, gate, waves["v(vdc)"], FIRST, LAST)
-    assert counts == [1] * 10
-    extra = (time > 24.9 * PERIOD) & (time < 24.92 * PERIOD)
-    assert waveforms.worst_pulses(waveforms.pulses(time, np.where(extra, 3.0, gate), waves["v(vdc)"], FIRST, LAST)) == 2
-    missing = (time > 24.25 * PERIOD) & (time < 24.75 * PERIOD)
-    assert waveforms.worst_pulses(waveforms.pulses(time, np.where(missing, 0.0, gate), waves["v(vdc)"], FIRST, LAST)) == 0
+    time, gate, vdc = waves["time"], waves["v(xdut.gn1)"], waves["v(vdc)"]
+    assert waveforms.pulses(time, gate, vdc, FIRST, LAST) == [1] * 10
+    assert waveforms.pulses(time, waves["v(xdut.gn2)"], vdc, FIRST, LAST) == [1] * 10
+    assert waveforms.worst_pulses(waveforms.pulses(time, pulsed(gate, time, 24.9), vdc, FIRST, LAST)) == 2
+    missing = (time > 24.55 * PERIOD) & (time < 24.85 * PERIOD)
+    assert waveforms.worst_pulses(waveforms.pulses(time, np.where(missing, 0.0, gate), vdc, FIRST, LAST)) == 0
+
+
+@pytest.mark.parametrize("name, at, count", [("v(xdut.gn2)", 24.45, 2), ("v(xdut.gn1)", 19.99, 1), ("v(xdut.gn1)", 20.005, 2),
+                                             ("v(xdut.gn2)", 19.99, 1), ("v(xdut.gn2)", 20.005, 2), ("v(xdut.gn1)", 29.97, 2)])
+def test_pulse_windows_are_the_measured_cycles(tmp_path, name, at, count):
+    waves = synthetic.rectifier()
+    waves[name] = pulsed(waves[name], waves["time"], at)
+    code, figures, _ = run_post(synthetic.write_raw(tmp_path / "pulsed.raw", waves))
+    assert code == 0
+    assert figures["pulses_max"] == count
+
+
+# reverse current
+
+@pytest.mark.parametrize("at, level, counted", [(24.4, 0.49, True), (24.4, 0.51, False), (19.99, 0.0, False),
+                                                (20.01, 0.0, True), (29.99, 0.0, True)])
+def test_reverse_current_window(at, level, counted):
+    """40 mA into the vac1 pin for 0.1 ns, with vac1 at level times VDC, while side 1 is off."""
+    waves = synthetic.rectifier()
+    time = waves["time"]
+    spike = np.abs(time - at * PERIOD) < 0.05e-9
+    vac = np.where(spike, level * 3.0, waves["v(vac1)"])
+    current = np.where(spike, 0.040, waves["i(vs1)"])
+    found = waveforms.reverse_current(time, vac, waves["v(vdc)"], current, START, STOP)
+    # the synthetic drain current leaves about 0.06 mA when the gate falls
+    assert (found == pytest.approx(0.040, rel=1e-6)) if counted else (found < 1e-4)
 
 
 # VDC checks
 
-@pytest.mark.parametrize("drift, passes", [(10.2e-3, False), (9.8e-3, True), (-10.2e-3, False)])
+@pytest.mark.parametrize("drift, passes", [(10.2e-3, False), (9.8e-3, True), (-9.8e-3, True), (-10.2e-3, False)])
 def test_drift_limit(tmp_path, drift, passes):
+    """VDC ramps through 3.0 V at the middle of the measured cycles, so their mean is 3.0 V at any drift."""
     waves = synthetic.rectifier(drift=drift / (LAST - FIRST))
     code, figures, error = run_post(synthetic.write_raw(tmp_path / "drift.raw", waves))
     assert figures["drift_mv"] == pytest.approx(drift * 1e3, abs=0.02)
+    assert figures["vdc_v"] == pytest.approx(3.0, abs=2e-5)
     assert code == 0
     assert (figures["vdc_drift_mv"] <= 10.0) is passes
     assert passes or "moved" in error
 
 
-@pytest.mark.parametrize("offset, passes", [(10.2e-3, False), (9.8e-3, True), (-10.2e-3, False)])
+@pytest.mark.parametrize("offset, passes", [(10.2e-3, False), (9.8e-3, True), (-9.8e-3, True), (-10.2e-3, False)])
 def test_mean_vdc_limit(tmp_path, offset, passes):
     code, figures, error = run_post(synthetic.write_raw(tmp_path / "offset.raw", synthetic.rectifier(offset=offset)))
     assert figures["vdc_v"] == pytest.approx(3.0 + offset, abs=2e-5)
@@ -179,6 +262,16 @@ def test_truncated_raw_file_fails(tmp_path):
     cut.write_bytes(whole[: len(whole) // 2])
     code, figures, error = run_post(cut)
     assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("name", ["v(vdc)", "i(vs2)"])
+def test_raw_file_with_nan_fails(tmp_path, name):
+    waves = synthetic.rectifier()
+    waves[name] = waves[name].copy()
+    waves[name][len(waves["time"]) // 2] = np.nan
+    code, figures, error = run_post(synthetic.write_raw(tmp_path / "nan.raw", waves))
+    assert code != 0 and not figures
+    assert "no usable transient" in error
 
 
 def test_raw_file_without_a_gate_fails(tmp_path):

@@ -7,9 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-sys.path.insert(0, str(BENCHES))
+sys.path[:0] = [str(BENCHES), str(ROOT / "post")]
 
 from collect_oppoint import CORNERS, SWEEPS
+from oppoint import COLUMNS, NETLISTS, settled
 
 
 def rows(path):
@@ -36,6 +37,14 @@ def test_every_key_has_a_state_made_with_the_committed_c2():
         assert 0.0 < float(row["amp_v"]) < float(row["vdd"])
 
 
+def test_every_state_is_settled_on_its_target():
+    cap = rows(BENCHES / "input_cap.csv")[0]
+    for row in rows(BENCHES / "oppoint.csv"):
+        assert list(row) == COLUMNS
+        assert row["netlist"] in NETLISTS and row["netlist"] == cap["netlist"]
+        assert settled(row["vdc_mean_v"], float(row["drift_mv"]) / 1e3, row["vdd"]), row
+
+
 def test_power_bench_names_a_missing_key(tmp_path):
     import os
     import subprocess
@@ -55,21 +64,53 @@ def test_every_state_holds_its_bias_line_in_the_working_solution():
         assert 0.0 < float(row["iq_ua"]) < 1000.0
 
 
-def test_power_bench_refuses_a_state_without_its_bias_line(tmp_path):
+def typical_row():
+    (row,) = [r for r in rows(BENCHES / "oppoint.csv") if r["corner"] == "tt" and float(r["vdd"]) == 3.0
+              and float(r["rl"]) == 500.0]
+    return row
+
+
+def power_bench(tmp_path, row):
+    """The power bench on a one-row table, with a netlist that names itself extracted."""
     import os
     import subprocess
 
-    (row,) = [r for r in rows(BENCHES / "oppoint.csv") if r["corner"] == "tt" and float(r["vdd"]) == 3.0
-              and float(r["rl"]) == 500.0]
     table = tmp_path / "state.csv"
-    columns = [name for name in row if name != "vbp_v"]
-    table.write_text(",".join(columns) + "\n" + ",".join(row[name] for name in columns) + "\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* rectifier, extracted by Magic\n")
+    table.write_text(",".join(row) + "\n" + ",".join(row.values()) + "\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* rectifier, extracted by Magic\n")
     settings = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.0", "SIGNOFF_RL": "500.0", "SIGNOFF_DIR": str(tmp_path),
-                "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
-    done = subprocess.run(["tclsh", "benches/power.tcl", str(table)], cwd=ROOT, env=os.environ | settings,
+                "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(cells)}
+    return subprocess.run(["tclsh", "benches/power.tcl", str(table)], cwd=ROOT, env=os.environ | settings,
                           capture_output=True, text=True)
+
+
+def test_power_bench_refuses_a_state_without_its_bias_line(tmp_path):
+    row = typical_row()
+    del row["vbp_v"]
+    done = power_bench(tmp_path, row)
     assert done.returncode != 0
     assert "no number for vbp_v" in done.stderr
+    assert not done.stdout
+
+
+@pytest.mark.parametrize("netlist", [None, "", "layout"])
+def test_power_bench_refuses_a_state_that_does_not_name_its_netlist(tmp_path, netlist):
+    row = typical_row()
+    if netlist is None:
+        del row["netlist"]
+    else:
+        row["netlist"] = netlist
+    done = power_bench(tmp_path, row)
+    assert done.returncode != 0
+    assert "does not say whether it was made on the schematic or the extracted netlist" in done.stderr
+    assert not done.stdout
+
+
+def test_power_bench_refuses_a_schematic_state_for_the_extracted_block(tmp_path):
+    row = typical_row()
+    row["netlist"] = "schematic"
+    done = power_bench(tmp_path, row)
+    assert done.returncode != 0
+    assert "is of the schematic, but this run simulates the extracted netlist" in done.stderr
     assert not done.stdout

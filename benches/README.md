@@ -29,13 +29,14 @@ A 30-cycle run from rest reads PCE about 20 points low, so every short bench sta
 | cin_measured_pf | input capacitance measured in that run |
 | vbp_v | bias line (labelled vbp in the layout) at the crossing |
 | iq_ua | mean current into vctl over the ten cycles before the crossing |
+| vdc_mean_v, drift_mv | mean VDC over the ten cycles before the crossing, and its change from the ten cycles before those |
 | netlist | schematic or extracted |
 
-The `oppoint` bench makes one state. Where `oppoint.csv` already holds a state of the key, it restarts from that state at its stored amplitude with the present C2. Otherwise it starts the link from rest with the output precharged, regulates the primary amplitude with a behavioural integrator on the VDC error for 160 cycles, and runs 60 more at the frozen amplitude. Trim passes of 80 cycles then restart from the last state with a corrected amplitude (secant on the settled mean VDC) until the mean VDC over ten cycles is within 1 mV of the target and moves less than 0.5 mV from the ten cycles before. A key that needs more than six passes fails. Restarting from a stored state saves the 220-cycle start-up, which is most of the time on the extracted block.
+The `oppoint` bench makes one state. Where `oppoint.csv` already holds a state of the key, it restarts from that state at its stored amplitude with the present C2. Otherwise it starts the link from rest with the output precharged, regulates the primary amplitude with a behavioural integrator on the VDC error for 160 cycles, and runs 60 more at the frozen amplitude. Trim passes of 80 cycles then restart from the last state with a corrected amplitude (secant on the settled mean VDC) until the state is settled. A state is settled when the mean VDC over its last ten cycles is within 1 mV of the target and within 0.5 mV of the mean of the ten cycles before. A key that is not settled after six trim passes fails, and no looser state is kept. The rule is coded in `post/oppoint.py`, the table keeps both figures of every state, and `tests/test_tables.py` checks each row against the rule. Restarting from a stored state saves the 220-cycle start-up, which is most of the time on the extracted block.
 
 A restored run sets the node voltages by `.ic` without `uic`. The bias has a second operating point, with about 1.8 mA in the control circuits, and the operating point of a restored run found it from some states of the 50 um layout, which then ran 30 cycles 35 mV low. The stored bias line is therefore given as a `.nodeset`, which steers the operating point to the working solution without holding the node. A state without it is refused by the power bench. The oppoint bench restarts from an older row with vctl - 1.36 V, the schematic's bias line at tt. Each inductor current is set by a current source across the inductor that falls to zero 10 ps after t = 0; the source across L2 also carries the current that R_s2 draws in the operating point. A 1 ps fall stopped ngspice on a too-small step at three ss_hot keys. The inductor voltages jump at t = 0, so the decks integrate with gear, and the states hold only for the step they were made with (`link::maxstep`).
 
-`python3 benches/collect_oppoint.py` renews both files: it measures the input capacitance (repeated until C2 agrees with it within 0.5 pF), runs every key through `signoff sim` on the cores given by `-j` (`make oppoint` gives all of them), and writes the table. On six cores it took 37 minutes on the netlist with wire resistance, restarting from the capacitance-only states. It simulates the extracted block when `build/gds/rectifier.gds` exists and the schematic otherwise (`--schematic` forces the schematic). When a key gives no state in its sweep, it is run once more on its own. `python3 benches/collect_oppoint.py --collect` keeps the input capacitance and the sweeps already in `build/oppoint/` and reruns only the keys that are missing, for a table that one stubborn key held up. The power bench refuses a state whose C2 differs from `input_cap.csv`, or that was made on the schematic for a run on the extracted block (or the reverse), because the extracted block's input capacitance differs.
+`python3 benches/collect_oppoint.py` renews both files: it measures the input capacitance (repeated until C2 agrees with it within 0.5 pF), runs every key through `signoff sim` on the cores given by `-j` (`make oppoint` gives all of them), and writes the table. On six cores it took 37 minutes on the netlist with wire resistance, restarting from the capacitance-only states. It simulates the extracted block when `build/gds/rectifier.gds` exists and the schematic otherwise (`--schematic` forces the schematic). When a key gives no state in its sweep, it is run once more on its own. `python3 benches/collect_oppoint.py --collect` keeps the input capacitance and the sweeps already in `build/oppoint/` and reruns only the keys that are missing, for a table that one stubborn key held up. The power bench refuses a state whose C2 differs from `input_cap.csv`, a state that was made on the schematic for a run on the extracted block (or the reverse), because the extracted block's input capacitance differs, and a table that does not say which netlist each state was made on. A netlist is taken as extracted when its first lines name it so.
 
 ## Power bench
 
@@ -51,7 +52,7 @@ A restored run sets the node voltages by `.ic` without `uic`. The bias has a sec
 | i_reverse_ma | largest current into a vac pin while that pin is below vdc/2, worst side | post |
 | off_delay_ns | magnitude of the worst time from the gate falling through vdc/2 to the drain current's zero | post |
 | on_delay_ns | magnitude of the worst time from vac falling through 0 V to the gate rising through vdc/2 | post |
-| pulses_max | rising vdc/2 crossings of a gate in one input cycle, the count furthest from one | post |
+| pulses_max | rising vdc/2 crossings of a gate in one measured cycle, the count furthest from one | post |
 | vdc_v, drift_mv | mean VDC, and mean of cycle 30 less mean of cycle 21 | post |
 | vdc_error_mv, vdc_drift_mv | magnitudes of mean VDC less vdd, and of drift_mv | post |
 
@@ -59,7 +60,9 @@ The block is extracted flat, so device currents cannot be probed. The drain curr
 
 The current zero of the off-delay is found by extending a line fitted to the drain current over the 1 ns before the gate leaves 90 % of vdc. After an early turn-off C2 takes the leftover current, so the drain current ends with the gate edge and a zero looked for after the edge reads a few tenths of a ns instead of the real delay. `off_delay_signed_ns` and `on_delay_signed_ns` keep the sign of the worst value (positive is late).
 
-Input cycles are counted from the start of the run, which is a rising zero crossing of v(vac1, vac2). The pulse windows lag them by a quarter period, so that a turn-on edge near the crossing does not fall on a window boundary.
+Each side must give exactly one off-delay and one on-delay in each measured cycle. A side whose gate stops switching, or falls twice in a cycle, makes `off_delay_ns` nan (and `on_delay_ns` as well when no gate edge lies within a quarter period of a vac fall), so the worst delay can't come from the other side alone, and a nan fails its row.
+
+Input cycles are counted from the start of the run, which is a rising zero crossing of v(vac1, vac2), and the pulse windows are the measured cycles themselves, 20 to 30 periods from the start. The diodes conduct only while the differential input exceeds VDC, so no gate turns on near a crossing. At tt, 3.0 V and 500 ohm gn2 rises at 0.18 of the period and falls at 0.36, and gn1 rises at 0.69 and falls at 0.86 (`signoff sim signoff/rectifier.toml power --corner tt --at vdd=3.0 --at rl=500`). A boundary a quarter period later would sit 5 ns after the turn-on of gn2, and one a quarter earlier inside the conduction of gn1.
 
 ## Wiring bench
 

@@ -22,7 +22,7 @@ The top cell names the power NMOS gates gn1 and gn2 and the bias line vbp.
 | MP1, MP2 | 50 | 0.5 | 120 | 6000 each |
 | MN1, MN2 | 50 | 0.5 | 22 | 1100 each |
 
-The power devices are drawn with 50 um fingers, which keeps the gate delay of a finger contacted at both ends near 0.05 ns (`doc/layout.md`). Magic extracts one device per finger, 359 devices in all, and the netlist that is signed off merges each array into one device with wire resistance on its nets, 55 devices in all (`doc/layout.md`). The sweeps below were run with 50 um fingers of the same total width.
+The power devices are drawn with 50 um fingers, which keeps the gate delay of a finger contacted at both ends near 0.05 ns (`doc/layout.md`). Magic extracts one device per finger, 359 devices in all, of which 284 are power fingers (142 on each side), and the netlist that is signed off merges each array into one device with wire resistance on its nets, 55 devices in all (`doc/layout.md`). The sweeps below were run with 50 um fingers of the same total width.
 
 ### Comparator
 
