@@ -2,7 +2,7 @@ namespace eval kawlay {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {params plan array netlist draw mos guard res power} {
+foreach part {params plan array plan_switch plan_mim netlist draw mos guard res power switch mim} {
     source [file join $kawlay::home $part.tcl]
 }
 unset part

@@ -14,6 +14,10 @@ namespace eval kawlay::params {
 
     # the drawn body is l - 0.16 and poly.1a wants 0.35 um of it in both directions
     variable res_lmin 510
+
+    # cap_mim_m3_1 unit sides, the kit's device range (capm.1 alone allows 1 um)
+    variable mim_min 2000
+    variable mim_max 30000
 }
 
 proc kawlay::params::fail {who message} {
@@ -285,5 +289,68 @@ proc kawlay::params::power {params} {
         fail $who "parameters pnet and nnet name the same net"
     }
     dict set merged guard 1
+    return [placement $who $merged]
+}
+
+proc kawlay::params::device {who value} {
+    variable devices
+    if {$value ni $devices} {
+        fail $who "parameter device = $value is not supported (supported: [join $devices {, }])"
+    }
+    return $value
+}
+
+# this proc hides Tcl's switch command from code in the namespace, which must call ::switch
+proc kawlay::params::switch {params} {
+    variable wmin
+    variable lmin
+    set who kawlay::switch
+
+    set defaults {kit sky130A device nfet_g5v0d10v5 w 8.4 l 0.5 name {} origin {0 0} label 1}
+    set merged [merge $who $defaults $params]
+
+    kit $who [dict get $merged kit]
+    device $who [dict get $merged device]
+
+    # each dummy is w/2 wide, so w/2 is held to the grid and to the device minimum
+    set w [dict get $merged w]
+    set width [nm $who w $w]
+    if {$width % 10 != 0} {
+        fail $who "parameter w = $w is refused: the dummies' w/2 = [expr {$width / 2000.0}] um is off the 0.005 um grid"
+    }
+    if {$width / 2 < $wmin} {
+        fail $who "parameter w = $w is under the minimum of [um [expr {2 * $wmin}]] um (the dummies' w/2 must be at least [um $wmin] um)"
+    }
+    # the tap strips over and under the row reach the middle of a 28 um switch
+    # within the 15 um latch-up distance, whatever the length of the row
+    at_most $who w $width $w 28000
+    set l [dict get $merged l]
+    set length [at_least $who l $l $lmin]
+    at_most $who l $length $l 20000
+    return [placement $who $merged]
+}
+
+proc kawlay::params::mim {params} {
+    variable mim_min
+    variable mim_max
+    set who kawlay::mim
+
+    set defaults {kit sky130A w 10 l 10 nx 1 ny 1 dummy 1 dnet gnd name {} origin {0 0} label 1}
+    set merged [merge $who $defaults $params]
+
+    kit $who [dict get $merged kit]
+    foreach key {w l} {
+        set value [dict get $merged $key]
+        set size [at_least $who $key $value $mim_min]
+        at_most $who $key $size $value $mim_max
+    }
+    integer $who nx [dict get $merged nx] 1 16
+    integer $who ny [dict get $merged ny] 1 16
+    dict set merged dummy [boolean $who dummy [dict get $merged dummy]]
+
+    set net [dict get $merged dnet]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net] || $net in {top bottom}} {
+        fail $who "parameter dnet = \"$net\" is not a valid net name"
+    }
     return [placement $who $merged]
 }

@@ -136,4 +136,71 @@ test draw-21 {power ports are numbered d g s and the ring nets} -constraints mag
     lmap name {d g s gnd vdc} {magic::port $name index}
 } -result {1 2 3 4 5}
 
+# switches and capacitor arrays
+proc generated_clean {kind cell params} {
+    global gds_dir
+    file mkdir $gds_dir
+    set result [kawlay::$kind [dict merge $params [list name $cell]]]
+    magic::gds write [file join $gds_dir $cell.gds]
+    return [list [drc_errors $cell] [dict get $result bbox]]
+}
+
+proc port_names {cell} {
+    magic::load $cell
+    magic::select top cell
+    set last [magic::port last]
+    set names {}
+    for {set index 1} {$index <= $last} {incr index} {
+        lappend names [magic::port $index name]
+    }
+    return [list $last $names]
+}
+
+test draw-22 {nfet switch for the sampling paths} -constraints magic -body {
+    generated_clean switch kt_sw_n {w 8.4 l 0.5}
+} -result {0 {-0.835 -1.020 3.635 9.420}}
+test draw-23 {pfet switch with a long gate and its well tapped} -constraints magic -body {
+    generated_clean switch kt_sw_p {device pfet_g5v0d10v5 w 2 l 1}
+} -result {0 {-1.165 -1.330 5.465 3.330}}
+test draw-24 {the widest and longest switch keeps the latch-up rule} -constraints magic -body {
+    generated_clean switch kt_sw_big {w 28 l 20}
+} -result {0 {-0.835 -1.020 62.135 29.020}}
+test draw-34 {a switch just past the width limit breaks the latch-up rule} -constraints magic -body {
+    set params [kawlay::params::switch {w 28 l 20 name kt_sw_over}]
+    dict set params w 28.5
+    kawlay::draw::cell kawlay::switch $params [kawlay::plan::switch $params] {a b ph phb body}
+    expr {[drc_errors kt_sw_over] > 0}
+} -result 1
+test draw-25 {switch ports are a b ph phb body} -constraints magic -body {
+    port_names kt_sw_n
+} -result {5 {a b ph phb body}}
+test draw-26 {a switch returns its pins on metal} -constraints magic -body {
+    set result [kawlay::switch {name kt_sw_pins w 0.84 origin {1 2}}]
+    list [dict get $result layers] [dict get $result pins a] [dict get $result length]
+} -result {{a metal2 b metal2 ph metal1 phb metal1 body metal1} {{1.015 2.000 2.140 2.420} {1.880 2.000 2.140 2.840}} 2.800}
+test draw-27 {a refused switch draws nothing} -constraints magic -body {
+    list [catch {kawlay::switch {name kt_sw_refused w 0.845}} message] \
+            [magic::cellname list exists kt_sw_refused] [string match {*parameter w = 0.845*} $message]
+} -result {1 0 1}
+
+test draw-28 {one unit in its dummy ring} -constraints magic -body {
+    generated_clean mim kt_mim_1 {w 10 l 10}
+} -result {0 {-0.200 -0.200 36.200 36.200}}
+test draw-29 {two by three units without a ring} -constraints magic -body {
+    generated_clean mim kt_mim_23 {w 2 l 2 nx 2 ny 3 dummy 0}
+} -result {0 {-0.200 -0.200 5.400 8.600}}
+test draw-30 {odd units with the lane between two columns} -constraints magic -body {
+    generated_clean mim kt_mim_22 {w 2.005 l 3.005 nx 2 ny 2 dnet vss}
+} -result {0 {-0.200 -0.200 17.220 21.220}}
+test draw-31 {capacitor ports are top, bottom and the dummy net} -constraints magic -body {
+    list [port_names kt_mim_1] [port_names kt_mim_22] [port_names kt_mim_23]
+} -result {{3 {top bottom gnd}} {3 {top bottom vss}} {2 {top bottom}}}
+test draw-32 {a capacitor array returns its pins and dummy count} -constraints magic -body {
+    set result [kawlay::mim {name kt_mim_pins w 4 l 6 nx 3}]
+    list [dict get $result layers] [lindex [dict get $result pins] 3 0] [dict get $result pitch] [dict get $result dummies]
+} -result {{top metal4 bottom metal3 gnd metal4} {12.340 -0.200 12.660 9.000} {7.000 9.000} 12}
+test draw-33 {a refused capacitor array draws nothing} -constraints magic -body {
+    list [catch {kawlay::mim {name kt_mim_refused w 1.995}} message] [magic::cellname list exists kt_mim_refused]
+} -result {1 0}
+
 cleanupTests

@@ -49,4 +49,61 @@ test netlist-10 {the power netlister refuses a ringless array} -body {
     kawlay::netlist::power {guard 0}
 } -returnCodes error -match glob -result {*parameter guard = 0 is refused*}
 
+# switch
+test netlist-switch-1 {a switch and its dummies at half width} -body {
+    kawlay::netlist::switch {w 8.4 l 0.5}
+} -result "XM1 a ph b body sky130_fd_pr__nfet_g5v0d10v5 W=8.4 L=0.5 m=1
+XM2 a phb a body sky130_fd_pr__nfet_g5v0d10v5 W=4.2 L=0.5 m=1
+XM3 b phb b body sky130_fd_pr__nfet_g5v0d10v5 W=4.2 L=0.5 m=1"
+test netlist-switch-2 {a pfet switch with the caller's nodes and prefix} -body {
+    kawlay::netlist::switch {device pfet_g5v0d10v5 w 2 l 1} {vin hold s sb vdc} XMS
+} -result "XMS1 vin s hold vdc sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 m=1
+XMS2 vin sb vin vdc sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 m=1
+XMS3 hold sb hold vdc sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 m=1"
+test netlist-switch-3 {the subcircuit carries the five ports} -body {
+    kawlay::netlist::switch_subckt {w 0.85 l 0.5 name sw}
+} -result ".subckt sw a b ph phb body
+XM1 a ph b body sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5 m=1
+XM2 a phb a body sky130_fd_pr__nfet_g5v0d10v5 W=0.425 L=0.5 m=1
+XM3 b phb b body sky130_fd_pr__nfet_g5v0d10v5 W=0.425 L=0.5 m=1
+.ends sw
+"
+test netlist-switch-4 {four nodes are refused} -body {
+    kawlay::netlist::switch {w 8.4} {a b ph phb}
+} -returnCodes error -result {kawlay::netlist::switch: nodes must name a b ph phb body, got "a b ph phb"}
+test netlist-switch-5 {the switch netlister refuses what the generator refuses} -body {
+    kawlay::netlist::switch_subckt {w 0.83}
+} -returnCodes error -match glob -result {*parameter w = 0.83 is under the minimum*}
+
+# mim
+test netlist-mim-1 {one unit in its ring, the dummies one line on their net} -body {
+    kawlay::netlist::mim {w 10 l 10}
+} -result "XC1 top bottom sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+XCD1 gnd gnd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=8"
+test netlist-mim-2 {a bare array is one line} -body {
+    kawlay::netlist::mim {w 2 l 2 nx 2 ny 3 dummy 0} {} XCH
+} -result "XCH top bottom sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=6"
+test netlist-mim-3 {the dummy line takes its name from the instance} -body {
+    list [kawlay::netlist::mim {w 2.005 l 3.005 nx 2 ny 2 dnet vss} {h gnd vss} XC12] \
+            [lindex [split [kawlay::netlist::mim {w 4 l 6} {} XCH] \n] 1 0]
+} -result {{XC12 h gnd sky130_fd_pr__cap_mim_m3_1 W=2.005 L=3.005 m=4
+XCD12 vss vss sky130_fd_pr__cap_mim_m3_1 W=2.005 L=3.005 m=12} XCHD}
+test netlist-mim-4 {the subcircuit has the dummy net as its third port} -body {
+    list [kawlay::netlist::mim_subckt {w 4 l 6 nx 3 ny 2 dnet vss name ch}] \
+            [kawlay::netlist::mim_subckt {w 2 l 2 nx 2 ny 3 dummy 0}]
+} -result {{.subckt ch top bottom vss
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=6 m=6
+XCD1 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=6 m=14
+.ends ch
+} {.subckt kawlay_mim top bottom
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=6
+.ends kawlay_mim
+}}
+test netlist-mim-5 {nodes that miss the dummy net are refused} -body {
+    kawlay::netlist::mim {w 10 l 10} {top bottom}
+} -returnCodes error -result {kawlay::netlist::mim: nodes must name top bottom gnd, got "top bottom"}
+test netlist-mim-6 {the mim netlister refuses what the generator refuses} -body {
+    kawlay::netlist::mim {nx 0}
+} -returnCodes error -match glob -result {*parameter nx = 0 is under the minimum of 1*}
+
 cleanupTests

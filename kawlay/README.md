@@ -2,7 +2,7 @@
 
 Kawlay is a Tcl package of layout generators for the SKY130 thick-oxide devices. Each generator takes a parameter dict, paints a cell in Magic from drawn layers only, labels its ports on metal and returns the cell's bounding box and pin rectangles. The SPICE netlist of the same parameters comes from the netlister, which never reads the layout.
 
-Parameter checking (`params.tcl`), geometry (`plan.tcl`, and `array.tcl` for the power arrays) and the netlister (`netlist.tcl`) are plain Tcl and load in `tclsh`. The drawing procs (`draw.tcl`, `mos.tcl`, `guard.tcl`, `res.tcl`, `power.tcl`) need Magic 8.3 with the sky130A technology.
+Parameter checking (`params.tcl`), geometry (`plan.tcl`, with `array.tcl` for the power arrays, `plan_switch.tcl` and `plan_mim.tcl`) and the netlister (`netlist.tcl`) are plain Tcl and load in `tclsh`. The drawing procs (`draw.tcl`, `mos.tcl`, `guard.tcl`, `res.tcl`, `power.tcl`, `switch.tcl`, `mim.tcl`) need Magic 8.3 with the sky130A technology.
 
 ```tcl
 lappend auto_path /path/to/repo/kawlay
@@ -188,6 +188,104 @@ A `sense` entry carries the bus of net `d` or `s` nearest the middle of the fing
 
 With the defaults (22 fingers of 50 um, two contact columns) the core is 26.9 um by 50 um and the ring brings the cell to 39.9 um by 62.8 um.
 
+## kawlay::switch
+
+A sampling switch with two half-size dummies driven by the inverted phase, which absorb most of the channel charge and clock feedthrough of the switch (Adaptive On/Off Delay-Compensated Active Rectifiers for Wireless Power Transfer Systems, Section III-B). The three devices share one diffusion row: a dummy with source and drain on `a`, the switch between `a` and `b`, and a dummy with source and drain on `b`. The dummies are w/2 high and the switch w, all from the lower edge of the row. The row steps up 0.08 um past each dummy gate, which keeps the dummy's poly end clear of the wider diffusion (poly.4), and the contact column beyond the step covers the whole switch.
+
+The switch gate is contacted above the row on a metal1 bar (`ph`), the two dummy gates below it on one metal1 bar (`phb`). The two source and drain columns of each terminal are joined by a metal2 bar over its dummy. A closed body tap ring surrounds the row, a p-tap for the nfet and an n-tap inside the n-well for the pfet. Its end strips carry metal1 and are the `body` pin. The strips under and over the row carry li only, so the gate bars can leave on metal1.
+
+| parameter | default | range |
+|---|---|---|
+| kit | sky130A | sky130A |
+| device | nfet_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 |
+| w | 8.4 | 0.84 to 28, switch width, a multiple of 0.01 so that each dummy's w/2 is on the grid and at least 0.42 |
+| l | 0.5 | 0.5 to 20, gate length of all three devices |
+| name, origin, label | | as for kawlay::mos, the origin at the lower left corner of the diffusion |
+
+The width is held to 28 um because the tap strips over and under the row must reach the middle of the switch within the 15 um latch-up distance (LU.2 and LU.3) when l makes the row long. At l = 20 um a switch of 28.5 um fails Magic's check.
+
+For the nfet, `body` is the substrate, so the level above must tie it to its substrate net (gnd).
+
+### Returned dict
+
+| key | value |
+|---|---|
+| cell, bbox, params | as for kawlay::mos |
+| pins | a, b, ph, phb and body, each a list of {x0 y0 x1 y1} rectangles |
+| layers | metal layer of each pin |
+| length | length of the diffusion row |
+
+Ports are made in the order a, b, ph, phb, body.
+
+| pin | layer | position (from the origin, W = w, L = l) |
+|---|---|---|
+| a | metal2 | bar x from 0.015 to 0.64 + L, y from 0 to W/2; strip x from 0.38 + L to 0.64 + L, y from 0 to W |
+| b | metal2 | bar x from 0.66 + 2L to 1.285 + 3L, y from 0 to W/2; strip x from 0.66 + 2L to 0.92 + 2L, y from 0 to W |
+| ph | metal1 | x from 0.65 + L to 0.65 + 2L, y from W + 0.22 to W + 0.45 |
+| phb | metal1 | x from 0.285 to 1.015 + 3L, y from -0.45 to -0.22 |
+| body | metal1 | strips 0.26 um wide centred at x -0.69 and 1.99 + 3L, y from -0.94 to W + 0.94 |
+
+### Sizes
+
+| quantity | value |
+|---|---|
+| row length | 1.3 + 3 l |
+| cell width | row length + 1.67 (2.33 for the pfet, whose well covers the ring) |
+| cell height | w + 2.04 (w + 2.66 for the pfet) |
+
+The nfet switch of 8.4 um by 0.5 um takes 4.47 by 10.44 um.
+
+## kawlay::mim
+
+An array of cap_mim_m3_1 units, nx by ny active units in parallel, with a ring of dummy units of the same size around them. A unit is a mimcap rectangle of w by l (w along x) with its contact 0.2 um inside, a metal4 top plate 0.1 um inside and metal3 0.2 um around it. The active units share one metal3 plate (`bottom`), and every top plate is joined to its neighbours by 1 um metal4 straps (`top`).
+
+Each dummy has both plates on the dummy net, so it holds no charge and extracts as a device from that net to itself. The dummies share a metal3 ring and are strapped on metal4, with a via3 in every gap between them. Both plates of the active block leave the ring through one gap of its bottom row, the lane, where the ring is open on both metals. The bottom plate runs down the lane on a 0.32 um metal3 strip and the top plate on a 1 um metal4 strip over it. The lane is the gap left of the block's column nx / 2 (rounded down), so for a single column it lies left of the block and its metal3 turns in under the first unit.
+
+Metal3 of another net must stay 1.34 um from a cap (capm.11). With the ring every unit therefore sits 3 um from its neighbours, which leaves room for the lane strip between two dummies. Without the ring the gap is 1.2 um. The same rule holds for the level above. Its metal3 must stay 1.14 um outside the cell's bbox, and the wire that meets the bottom lane must keep the lane's width until it is that far out.
+
+| parameter | default | range |
+|---|---|---|
+| kit | sky130A | sky130A |
+| w | 10 | 2 to 30, unit side along x |
+| l | 10 | 2 to 30, unit side along y |
+| nx | 1 | 1 to 16, active columns |
+| ny | 1 | 1 to 16, active rows |
+| dummy | 1 | 1 draws the ring of dummy units, 0 none |
+| dnet | gnd | net of both plates of every dummy, not top or bottom |
+| name, origin, label | | as for kawlay::mos, the origin at the lower left corner of the lower left unit (a dummy when the ring is drawn) |
+
+The unit sides follow the kit's device range of 2 to 30 um. Magic's own minimum (capm.1) is 1 um. By the kit's nominal 2 fF/um2 of area and 0.19 fF/um of edge, one 11 by 11 um unit is 0.25 pF.
+
+### Returned dict
+
+| key | value |
+|---|---|
+| cell, bbox, params | as for kawlay::mos |
+| pins | top, bottom and, with the ring, the dummy net |
+| layers | metal layer of each pin |
+| pitch | {x y} pitch of the units |
+| dummies | number of dummy units, 2 nx + 2 ny + 4 with the ring |
+
+Ports are made in the order top, bottom and the dummy net, which is left out without the ring.
+
+| pin | layer | first rectangle, where the label sits |
+|---|---|---|
+| top | metal4 | lane strip from the cell's lower edge (y = -0.2) to the strap of the first active row; the unit's top plate without the ring |
+| bottom | metal3 | lane strip from the cell's lower edge to the block's plate; the plate without the ring |
+| dummy net | metal4 | top plate of the lower left dummy |
+
+The rest of each list holds the top plates and straps, the plate and its turn, and every dummy plate and strap.
+
+### Sizes
+
+| quantity | value |
+|---|---|
+| pitch | w + 3 by l + 3 (w + 1.2 by l + 1.2 without the ring) |
+| cell width | (nx + 2) x (w + 3) - 2.6, or nx x (w + 1.2) - 0.8 without the ring |
+| cell height | (ny + 2) x (l + 3) - 2.6, or ny x (l + 1.2) - 0.8 without the ring |
+
+One 10 um unit in its ring takes 36.4 by 36.4 um.
+
 ## Netlister
 
 | proc | returns |
@@ -197,8 +295,16 @@ With the defaults (22 fingers of 50 um, two contact columns) the core is 26.9 um
 | `kawlay::netlist::guard params` | an empty subcircuit whose ports are pnet and nnet |
 | `kawlay::netlist::res params ?nodes? ?instance?` | the resistor's device line, nodes p n gnd by default |
 | `kawlay::netlist::power params` | `.subckt NAME d g s pnet nnet` with one device line of nf x units fingers, its body on s |
+| `kawlay::netlist::switch params ?nodes? ?prefix?` | the three device lines, nodes a b ph phb body and instances XM1 to XM3 by default |
+| `kawlay::netlist::switch_subckt params` | `.subckt NAME a b ph phb body` with those lines |
+| `kawlay::netlist::mim params ?nodes? ?instance?` | the capacitor lines, nodes top bottom and the dummy net by default |
+| `kawlay::netlist::mim_subckt params` | `.subckt NAME top bottom DNET` with those lines, DNET left out without the ring |
 
 The device line is `XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=<w> L=<l> m=<nf x nrow>`. Fingers are folded into m because LVS merges parallel fingers.
+
+The switch lines are `XM1 a ph b body MODEL W=<w> L=<l> m=1` for the switch and `XM2 a phb a body MODEL W=<w/2> L=<l> m=1` and `XM3 b phb b body ...` for the dummies, with the prefix in place of XM. Magic extracts a dummy whose source and drain share a net as a device, so both stay in the netlist.
+
+The capacitor lines are `XC1 top bottom sky130_fd_pr__cap_mim_m3_1 W=<w> L=<l> m=<nx x ny>` and, with the ring, `XCD1 gnd gnd sky130_fd_pr__cap_mim_m3_1 W=<w> L=<l> m=<2 nx + 2 ny + 4>` on the dummy net. The dummy line is named after the instance with a D before its number (XC12 gives XCD12, XCH gives XCHD). Magic extracts every dummy as a capacitor from the dummy net to itself, and netgen merges parallel units into m, so a netlist without the dummy line does not match.
 
 The resistor line is `XR1 p n gnd sky130_fd_pr__res_xhigh_po_0p35 L=<nseg x l> m=1`, one device for all segments. LVS adds the lengths of resistors in series when their widths agree, so it matches the nseg devices that Magic extracts. A schematic of nseg devices with L = l in series passes as well. The model puts an end resistance in every device (about 590 ohm at w = 0.35), so the single device simulates nseg - 1 of them low, which is 0.5% for three segments of 14.33 um. A testbench that needs them can use the series form.
 
