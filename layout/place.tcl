@@ -5,6 +5,7 @@ namespace eval place {
     variable gap 3.0
     variable track_gap 0.5
     variable escape 0.6
+    variable room 2.0
 }
 
 # the schematics give W and L in um with no unit suffix, as the kit's subcircuits take them
@@ -117,8 +118,9 @@ proc place::bars {pins} {
 }
 
 # A gate bar escapes on metal1 to the left of its cell, where no metal2 lies.
-proc place::escape_gate {net cell_x0 bar_x0 bar_y0 bar_y1 ytrack {room 1.0}} {
+proc place::escape_gate {net cell_x0 bar_x0 bar_y0 bar_y1 ytrack} {
     variable escape
+    variable room
     set y [expr {($bar_y0 + $bar_y1) / 2.0}]
     set x [wire::place $net [expr {$cell_x0 - $room}] [expr {$cell_x0 - $escape}] [expr {$cell_x0 - $escape}] $y $ytrack]
     wire::rect metal1 [expr {$x - 0.19}] $bar_y0 [expr {$bar_x0 + 0.1}] $bar_y1
@@ -130,8 +132,7 @@ proc place::snap {value} {
 }
 
 # one device bottom-aligned at y from x; returns the entry and the next free x
-proc place::device {device x y strap} {
-    variable gap
+proc place::device {device x y strap gap} {
     variable escape
     set kind [kind [dict get $device model]]
     if {$kind in {nfet_g5v0d10v5 pfet_g5v0d10v5}} {
@@ -210,8 +211,8 @@ proc place::device_stubs {entry track_y side} {
         if {$name eq "d"} {
             # the drain leaves on metal2 past the right tap, clear of the source stub
             set x [expr {$dx1 + 1.2}]
+            set x [wire::place $net $x [expr {$x + 2.6}] $x $ymid [dict get $track_y $net]]
             wire::rect metal2 [expr {$dx1 - 0.5}] $py0 [expr {$x + 0.22}] $py1
-            set x [wire::place $net $x $x {} $ymid [dict get $track_y $net]]
             wire::stub $net metal2 $x $ymid [dict get $track_y $net]
             continue
         }
@@ -227,11 +228,11 @@ proc place::device_stubs {entry track_y side} {
 }
 
 # devices side by side from (x, y); returns the entries, the row's top and the next free x
-proc place::row {devices x y strap side} {
+proc place::row {devices x y strap side gap} {
     set entries {}
     set top $y
     foreach device $devices {
-        lassign [device $device $x $y $strap] entry x
+        lassign [device $device $x $y $strap $gap] entry x
         lappend entries [list $entry $side]
         set top [expr {max($top, [lindex [dict get [lindex $entry 2] bbox] 3])}]
     }
@@ -241,10 +242,15 @@ proc place::row {devices x y strap side} {
 # A group of devices: the lower row from (x0, y0) facing up, a channel with a
 # metal4 track for every net, and the upper row facing down. Options: order
 # (nets whose tracks come first, from the bottom), wide (net width pairs),
-# extend (net x pairs, points each track must reach). Returns the tracks as
-# net {y width} and the bounding box.
+# extend (net x pairs, points each track must reach) and gap (space between
+# devices). Returns the tracks as net {y width} and the bounding box.
 proc place::group {lower upper x0 y0 options} {
     variable track_gap
+    variable gap
+    variable room
+    set spacing [expr {[dict exists $options gap] ? [dict get $options gap] : $gap}]
+    # a gate escape may use the space between devices, short of the neighbour's drain stub
+    set room [expr {$spacing - 1.0}]
 
     wire::reset
     set nets {}
@@ -279,7 +285,7 @@ proc place::group {lower upper x0 y0 options} {
         }
     }
 
-    lassign [row $lower $x0 $y0 top lower] entries row_top right
+    lassign [row $lower $x0 $y0 top lower $spacing] entries row_top right
 
     set y [expr {$row_top + 2.0}]
     set track_y {}
@@ -293,7 +299,7 @@ proc place::group {lower upper x0 y0 options} {
     }
     set channel_top [expr {$y + 2.0}]
 
-    lassign [row $upper $x0 $channel_top bottom upper] placed top cursor
+    lassign [row $upper $x0 $channel_top bottom upper $spacing] placed top cursor
     lappend entries {*}$placed
     set right [expr {max($right, $cursor)}]
 
@@ -312,4 +318,67 @@ proc place::group {lower upper x0 y0 options} {
         dict set found $net [list $y $width]
     }
     return [dict create tracks $found bbox [list $x0 $y0 $right $top]]
+}
+
+# Groups stacked upward from (x0, y0), each a pair of device lists {lower upper},
+# within a given width. Every net shared by two groups, and every port, gets a
+# vertical metal3 column right of the groups with a via to each of its tracks,
+# running up to the top of the stack.
+# Returns the columns as net x and the bounding box.
+proc place::stack {sets x0 y0 width ports options} {
+    set count {}
+    foreach set $sets {
+        set nets {}
+        foreach device [concat {*}$set] {
+            foreach node [dict get $device nodes] {
+                if {$node ni $nets} {
+                    lappend nets $node
+                }
+            }
+        }
+        foreach net $nets {
+            dict incr count $net
+        }
+    }
+    set columns {}
+    set x [expr {$x0 + $width + 1.0}]
+    foreach net [concat $ports [lsort [dict keys $count]]] {
+        if {[dict exists $columns $net] || !([dict get $count $net] > 1 || $net in $ports)} {
+            continue
+        }
+        dict set columns $net $x
+        set x [expr {$x + 1.6}]
+    }
+
+    set y $y0
+    set groups {}
+    foreach set $sets {
+        lassign $set lower upper
+        set extend {}
+        dict for {net column} $columns {
+            lappend extend $net $column
+        }
+        set group [group $lower $upper $x0 $y [dict merge $options [dict create extend $extend]]]
+        lassign [dict get $group bbox] - - right top
+        if {$right > $x0 + $width} {
+            error "place: a group reaches x = $right, past the width of $width from $x0"
+        }
+        lappend groups $group
+        set y [expr {$top + 2.0}]
+    }
+
+    dict for {net column} $columns {
+        set ys {}
+        foreach group $groups {
+            if {[dict exists $group tracks $net]} {
+                lappend ys [lindex [dict get $group tracks $net] 0]
+            }
+        }
+        wire::rect metal3 [expr {$column - 0.4}] [expr {[tcl::mathfunc::min {*}$ys] - 0.6}] \
+                [expr {$column + 0.4}] [expr {max($y, [tcl::mathfunc::max {*}$ys] + 0.6)}]
+        foreach track $ys {
+            wire::via3 $column $track
+        }
+    }
+    return [dict create columns $columns bbox [list $x0 $y0 [expr {$x - 0.6}] $y] groups $groups]
 }

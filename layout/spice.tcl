@@ -47,6 +47,14 @@ proc spice::subcircuits {path} {
     return $found
 }
 
+proc spice::ports {path top} {
+    set subcircuits [subcircuits $path]
+    if {![dict exists $subcircuits $top]} {
+        error "spice: no subcircuit $top in $path"
+    }
+    return [dict get $subcircuits $top ports]
+}
+
 # Each device as a dict: path, model, nodes, values (W, L, m ...), owner
 # (the subcircuit whose body holds it).
 proc spice::flatten {path top} {

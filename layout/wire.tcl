@@ -57,9 +57,10 @@ proc wire::free {net x {low -1e9} {high 1e9}} {
     variable gap
     foreach stub $stubs {
         lassign $stub other at bottom top
-        # stubs of one net either overlap or keep the spacing too
+        # stubs of one net either share their vias or keep the spacing too, because
+        # two via3 cuts closer than 0.52 um break via3.2
         set near [expr {abs($at - $x) < 2 * $half + $gap - 1e-6}]
-        if {$other eq $net && abs($at - $x) <= 2 * $half + 1e-6} {
+        if {$other eq $net && abs($at - $x) <= 0.3 + 1e-6} {
             set near 0
         }
         if {$near && $low < $top + $gap && $bottom < $high + $gap} {
