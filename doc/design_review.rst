@@ -19,7 +19,7 @@ Findings of the first review
      - A 0.84/0.5 um sampling switch with 0.5 pF trails vac by 1.0 ns to 3.7 ns, and the off loop nulls that lagging copy, so MN turns off late by the same amount.
      - high
      - Every sampling path has R_on x C1 of 0.2 ns or less at ss_hot and 1.8 V. The off-loop switch is driven by V_GN, and each OTA compares against a reference path that samples gnd.
-     - Not covered yet. The sample-and-hold cell and its ``sampler`` bench are not built, so ``rectifier:spec:sample_time*`` stays pending.
+     - The row ``sample_time`` holds the effective sample time of the off path to 0.2 ns on the extracted cell ``sample_hold`` at every corner, 1.8 V and 3.3 V (``sampler`` bench in ``signoff run signoff/rectifier.toml``). It reads 0.095 ns to 0.168 ns (``signoff sim signoff/rectifier.toml sampler --at vdd=1.8,3.3``, ``doc/timing.md``). The switch is 20 um, because a gate that ramps through the threshold lags by more than R_on x C1 (0.079 ns at ss_hot and 1.8 V). ``tests/test_sampler.py`` holds the bench within 0.03 ns of a hand calculation at tt and 3.3 V. The cell is not placed in the block yet, so the rows off_delay and reverse_current still wait for the loops.
    * - R2
      - A 30-cycle run from rest at tt, 3.0 V, 500 ohm read PCE 75.6 % against 96.8 % in steady state, because the link needs tens of cycles to settle.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - The one-shot window of 15 ns to 36.9 ns was narrower than a bias-derived one-shot can hold.
      - medium
      - 15 ns to 50 ns at every corner, target 30 ns.
-     - Not covered yet. The one-shot is not built.
+     - The project's row ``block_width`` holds S_block to 15 ns to 50 ns on the extracted cell ``logic`` at every corner and at 1.8 V, 2.5 V and 3.3 V (``logic`` bench in ``signoff run signoff/rectifier.toml``). It reads 25.4 ns (ff_cold, 3.3 V) to 43.9 ns (ss_hot, 1.8 V), and 32.4 ns at tt and 2.5 V (``signoff sim signoff/rectifier.toml logic --at vdd=1.8,2.5,3.3``, ``doc/timing.md``). The cell is not placed in the block yet, so the rows ``single_pulse*`` stay pending.
 
 Cases of the second review
 --------------------------

@@ -84,7 +84,7 @@ def main():
     try:
         waves = waveforms.load(options.raw, VECTORS + ["v(amp)"] * (options.amp is None))
         at, found, cin, mean, drift = state(waves, options.after, options.amp, options.phase)
-        done = settled(mean, drift, options.vdd)
+        steady = settled(mean, drift, options.vdd)
     except PostError as error:
         print(f"oppoint: {error}", file=sys.stderr)
         return 1
@@ -105,7 +105,7 @@ def main():
     print(f"cycle = {at / PERIOD:.4f}")
     print(f"cin_pf = {cin * 1e12:.4f}")
     print(f"iq_ua = {found['iq_ua']:.3f}")
-    print(f"settled = {int(done)}")
+    print(f"settled = {int(steady)}")
     return 0
 
 

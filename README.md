@@ -15,11 +15,11 @@ CI runs `bash .ci/run`, which is `make test` followed by the list of open items.
 
 `make oppoint` renews the stored starting states of the benches (see `benches/README.md`). It has to be rerun after any change that moves the block's operating point, and takes about 40 minutes on six cores.
 
-The sizing of the block and its simulated figures are in `doc/sizing.md`, its layout with the wiring resistance, gate delay and current density in `doc/layout.md`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`. The rectifier is signed off on its own extraction with wire resistance on the power, gate and sense nets, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS (Magic, then `post/reduce.py`). `make wiring` extracts the power nets at the high-resistance corner and prints the resistance from each pin to the devices on it.
+The sizing of the block and its simulated figures are in `doc/sizing.md`, its layout with the wiring resistance, gate delay and current density in `doc/layout.md`, the timing logic and the sampling paths in `doc/timing.md`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`. The rectifier is signed off on its own extraction with wire resistance on the power, gate and sense nets, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS (Magic, then `post/reduce.py`). `make wiring` extracts the power nets at the high-resistance corner and prints the resistance from each pin to the devices on it.
 
 ## Tools
 
-The machine needs Magic 8.3 with the sky130A technology (`$PDK_ROOT`), ngspice, netgen, KLayout, tclsh, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `signoff run signoff/NAME.toml` judges a configuration; only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints at the end of every run.
+The machine needs Magic 8.3 with the sky130A technology (`$PDK_ROOT`), ngspice, netgen, KLayout, Icarus Verilog, Verilator, tclsh, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. `signoff run signoff/NAME.toml` judges a configuration; only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints at the end of every run.
 
 ## Layout of the repository
 
@@ -27,10 +27,11 @@ The machine needs Magic 8.3 with the sky130A technology (`$PDK_ROOT`), ngspice, 
 |---|---|
 | `kawlay/` | the Tcl package of layout generators and its netlister, with tcltest cases |
 | `cells/` | SPICE schematics of the signed-off cells |
+| `rtl/` | Verilog timing logic and its Icarus testbench |
 | `layout/` | Magic Tcl scripts that draw each signed-off cell from Kawlay cells |
 | `benches/` | command benches run by `signoff`, and the stored starting states |
 | `post/` | Python post steps that read the benches' raw files |
-| `study/` | design studies (sizing, restore cross-check) |
+| `study/` | design studies (sizing, restore cross-check, the one-shot loop study) |
 | `signoff/` | sign-off configurations, the locked specification and the open items |
 | `tests/` | pytest cases, their inputs, and the planted faults |
-| `doc/` | sizing report and the design review table |
+| `doc/` | sizing, layout and timing reports and the design review table |

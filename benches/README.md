@@ -69,3 +69,95 @@ Input cycles are counted from the start of the run, which is a rising zero cross
 The `wiring` bench of `signoff/rectifier.toml` runs `post/wiring.py` on `$SIGNOFF_NETLIST`, the reduced extraction with wire resistance that the block is signed off on (`make extracted`, see `doc/layout.md`). It prints, for each power array, the resistance from the pin to the device terminals, taken as the power in the net's resistors when 1 A leaves the pin and the fingers draw it in proportion to their width (`NET_KIND_FARNET_ohm`, for example `vac1_nfet_gnd_ohm` for vac1 to the MN1 drains), the same with the terminals tied together (`..._short_ohm`), and the Kelvin figures `kelvin1` and `kelvin2`. Only devices of 500 um (w x m) or more count as power arrays, which leaves out the drivers. A net given with `--net` or `--carries` that holds no resistor fails the bench, so an extraction that has lost the wiring of vac1, vac2, vdc, gnd, gn1 or gn2 can't pass. The netlist carries the typical extraction at every corner, so the figures are the same at the three corners.
 
 The rows `wiring_*` hold each pin-to-array figure to 0.1 ohm and each Kelvin figure to 0.02 ohm. The figure includes the diffusion contacts and Magic's diffusion resistance, which the 0.1 ohm of metal and vias does not, so a row that passes also meets the limit.
+
+## Sampler bench
+
+`sampler.tcl` simulates the sample-and-hold cell of one active diode (`cells/sample_hold.spice`) on its own. The cell holds four paths of the same devices. The off path samples vac while gn is high and the on path while s_on_sample is high, each onto its C1, and s_hold then shares C1 with C2. Two reference paths sample gnd on the same phases. Each OTA compares a path with its reference, so charge injection and clock feedthrough are common mode and the difference holds the sampling time alone.
+
+| port | description |
+|---|---|
+| vac, gnd | sampled input and ground |
+| vctl | supply of the phase inverters |
+| gn | power NMOS gate, phase of the off-path sampling switches |
+| s_on_sample | phase of the on-path sampling switches |
+| s_hold | phase of the transfer switches |
+| off1, off2, off_ref1, off_ref2 | C1 and C2 of the off path and of its reference |
+| on1, on2, on_ref1, on_ref2 | C1 and C2 of the on path and of its reference |
+
+| device | size |
+|---|---|
+| sampling switch | nfet_g5v0d10v5, 20 / 0.5 um |
+| transfer switch | nfet_g5v0d10v5, 4 / 0.5 um |
+| dummies | two for each switch at half its width, one on each side, source and drain shorted, on the inverted phase |
+| phase inverter | pfet_g5v0d10v5 4 / 0.5 um and nfet_g5v0d10v5 2 / 0.5 um on vctl, one each for gn, s_hold and s_on_sample |
+| C1, C2 | cap_mim_m3_1, four units of 5.44 x 5.44 um, 0.250 pF typical, 0.288 pF at ss_hot and 0.215 pF at ff_cold |
+
+The kit gives the MIM 2.0 fF/um^2 on its width and length each increased by 0.15 um (2.23 fF/um^2 and 0.245 um at high capacitance). At ss_hot, 1.8 V and vac = 0 V the sampling switch has 276 ohm, so R_on x C1 is 0.079 ns.
+
+### Sample time
+
+R_on x C1 does not set the sample time, so the switch is sized on the sample time itself. The gate ramps down through the switch's threshold, so the switch's conductance falls linearly to zero and the held value lags vac by about sigma x sqrt(pi/2), where sigma^2 = C1 / (beta x gate slew). At tt and 3.3 V this lag is 0.145 ns against R_on x C1 of 0.027 ns. Against the lag, the switch opens only when the gate reaches its threshold, after the vdd/2 crossing, which is late by 0.27 ns at 3.3 V and a few tens of ps at 1.8 V. A 10 um switch, with R_on x C1 of 0.16 ns, sampled 0.27 ns early at ss_hot and 1.8 V. At 20 um the earliest sample is at ss_hot and 1.8 V and the latest at ff_cold and 3.3 V, with about the same margin.
+
+At tt and 3.3 V the hand calculation gives 0.128 ns: 0.273 ns from the vdd/2 crossing to the threshold (0.830 V) at 3.0 V/ns, less the lag of 0.145 ns with beta = 6.21 mS/V and C1 = 0.250 pF. The conductance is taken from an ngspice DC run of the switch at 1.0 V and 1.2 V of gate, where the lag builds up, because R_on at 3.3 V gives a beta 40 % lower through mobility degradation. The reference path takes the same injection, since vac is within 2 mV of 0 V when the switch opens, so the dummies add nothing to the difference. `tests/test_sampler.py` runs the bench at this point and holds it within 0.03 ns of the hand figure.
+
+Capacitance that the layout adds to off1 moves the 1.8 V figures earlier. With 20 fF more on off1 and off_ref1 the figure at ss_hot and 1.8 V reads -0.168 ns.
+
+### Phase inverters
+
+The inverters are sized so that at 3.3 V each dummy passes 0.8 V at most 60 ps before its switch falls through 0.8 V, at every corner, so the dummy's channel forms as the switch's vanishes. At 1.8 V the inverter's supply is little above the sum of its two thresholds, and the dummy turns on 0.6 ns to 0.7 ns after the switch opens (still 0.42 ns with a 12 um PMOS). The dummies then draw their whole channel charge from C1, while the slow gate returns most of the switch's charge to vac, so off1 holds 30 mV to 130 mV above vac (injection_mv). The reference path holds the same, and only the mismatch between the two paths remains, which this bench does not cover.
+
+### Stimulus
+
+vctl is the row's vdd. vac ramps at 10 mV/ns from -100 mV to +120 mV in each 25 ns cycle, and the gate falls linearly from vdd to 0 V in 1.1 ns (0.88 ns from 90 % to 10 %) with its vdd/2 crossing where vac crosses 0 V. The driver's edges in the power runs take 0.48 ns (ff_cold, 3.3 V) to 0.89 ns (ss_hot, 1.8 V) from 90 % to 10 %. A slower edge moves the sample time further from zero at both supplies, so this one edge is used at every corner.
+
+| phase | in each cycle |
+|---|---|
+| gn | rises at 1 ns to 2 ns (from the start in the first cycle), vdd/2 crossing at 10 ns |
+| s_hold | high from 13.2 ns to 16.2 ns |
+| s_on_sample | high from 18.2 ns to the next vdd/2 crossing of gn's rise |
+
+The run starts with every switch on and vac at 0 V for 3 ns, so that every held node starts at 0 V. It runs eight cycles, and C2 = C1 halves the difference between off2 and off1 at each transfer. An `.ic` on the held nodes stopped ngspice on a too-small step where it was released at t = 0.
+
+### Figures
+
+Every figure is taken at the last falling edge of gn. off1 is read 0.5 ns before s_hold rises, and off2 1 ns after it falls.
+
+| figure | definition |
+|---|---|
+| sample_time_signed_ns | time of vac's 0 V crossing less the gate's vdd/2 crossing, plus (off1 - off_ref1) over the slope of vac (positive is late) |
+| sample_time_ns | magnitude of sample_time_signed_ns |
+| held_error_mv | off1 - off_ref1, less vac at the gate's vdd/2 crossing |
+| held_error2_mv | off2 - off_ref2, less vac at the gate's vdd/2 crossing |
+| injection_mv | off1 less vac at the gate's vdd/2 crossing, without the reference |
+| slope_mv_per_ns | slope of vac fitted over 1 ns either side of its 0 V crossing |
+
+The bench exits non-zero and prints no figure when ngspice fails or reports an error, as it does for a cell that lacks one of the ports, when a vector is missing, when the gate has no falling vdd/2 crossing, when vac does not cross 0 V within 2 ns of it, when s_hold rises less than 1.5 ns after it, when the run holds a single transfer, or when off2 - off_ref2 moved more than 0.05 mV in the last transfer. The bench probes only the cell's ports, so it runs unchanged on the extracted cell.
+
+`signoff sim signoff/rectifier.toml sampler --schematic --at vdd=1.8,3.3 -j 2` gives:
+
+| corner | vdd (V) | sample_time_signed_ns | held_error2_mv | injection_mv |
+|---|---|---|---|---|
+| tt | 1.8 | -0.136 | -1.353 | 38.0 |
+| tt | 3.3 | 0.121 | 1.192 | 109.3 |
+| ss_hot | 1.8 | -0.159 | -1.609 | 30.1 |
+| ss_hot | 3.3 | 0.089 | 0.862 | 90.4 |
+| ff_cold | 1.8 | -0.109 | -1.088 | 47.8 |
+| ff_cold | 3.3 | 0.149 | 1.485 | 128.6 |
+
+## Logic bench
+
+`logic.tcl` simulates the timing logic of one active diode, the cell `logic`, on its own, with the bias subcircuit of `cells/rectifier.spice` feeding its vbp. The gate is driven with pulses of 1 ns edges and 13 ns high at 13.56 MHz from 5 ns, as the driver gives them at 3.0 V and 500 ohm. S_hold carries 60 fF, S_on_sample 30 fF, and the comparator output a 100 kohm pull-up from its own source. Every figure is taken in the third cycle, each edge through vdd/2, and the bench fails when an edge of S_block, S_hold or S_on_sample is not within the cycle that starts at the gate's fall.
+
+| figure | definition |
+|---|---|
+| block_ns | S_block, rise to fall |
+| block_delay_ns | S_block rising after the gate falls |
+| hold_delay_ns | S_hold rising after the gate falls |
+| hold_ns | S_hold, rise to fall |
+| hold_end_ns | S_hold falling before S_block falls |
+| hold_gap_ns | S_on_sample rising after S_hold falls |
+| sample_end_ns | S_on_sample falling after the gate's next rise |
+| out_low_v | comparator output when S_hold rises, while S_block holds it |
+| iq_ua | mean vctl current of the cell and the bias over one cycle |
+
+`tests/test_logic_bench.py` runs the bench on a stand-in cell whose phases are sources with known edges. The results of the extracted cell are in `doc/timing.md`.
