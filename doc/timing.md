@@ -22,23 +22,28 @@ The layout (`layout/logic.tcl`) stacks four groups of devices, each an NMOS row 
 
 ## Results of the logic cell
 
-The `logic` bench (`benches/logic.tcl`) drives the extracted cell with gate pulses of 1 ns edges and 13 ns high at 13.56 MHz, with the bias of the block's schematic, 60 fF on S_hold, 30 fF on S_on_sample, and a 100 kohm pull-up on the comparator output. It prints the third cycle's edges, each taken through vdc/2. Figures from `signoff sim signoff/rectifier.toml logic --at vdd=1.8,2.5,3.3`:
+The `logic` bench (`benches/logic.tcl`) drives the extracted cell with gate pulses of 1 ns edges and 13 ns high at 13.56 MHz, with the bias of the block's schematic, 60 fF on S_hold, 30 fF on S_on_sample, and a 100 kohm pull-up on the comparator output. It prints the third cycle's edges, each taken through vdc/2. Figures from `signoff sim signoff/rectifier.toml logic --at vdd=1.8,2.5,3.0,3.3`:
 
 | corner | VDC (V) | S_block (ns) | S_hold after V_GN falls (ns) | S_hold before S_block ends (ns) | S_on_sample after S_hold (ns) | S_on_sample end after V_GN rises (ns) |
 |---|---|---|---|---|---|---|
 | tt | 1.8 | 36.2 | 5.53 | 9.79 | 11.78 | 0.75 |
 | tt | 2.5 | 32.4 | 5.06 | 8.16 | 9.07 | 0.55 |
+| tt | 3.0 | 31.5 | 4.50 | 7.97 | 8.61 | 0.48 |
 | tt | 3.3 | 31.3 | 4.17 | 8.02 | 8.57 | 0.45 |
 | ss_hot | 1.8 | 43.9 | 5.25 | 12.77 | 15.00 | 0.92 |
 | ss_hot | 2.5 | 40.0 | 4.84 | 11.04 | 12.11 | 0.66 |
+| ss_hot | 3.0 | 38.8 | 5.00 | 10.80 | 11.56 | 0.57 |
 | ss_hot | 3.3 | 38.4 | 4.88 | 10.82 | 11.46 | 0.54 |
 | ff_cold | 1.8 | 29.0 | 5.82 | 7.53 | 9.19 | 0.63 |
 | ff_cold | 2.5 | 25.9 | 4.55 | 6.20 | 6.95 | 0.48 |
+| ff_cold | 3.0 | 25.3 | 3.72 | 6.09 | 6.62 | 0.42 |
 | ff_cold | 3.3 | 25.4 | 3.36 | 6.18 | 6.63 | 0.40 |
 
 S_block lies within 15 ns to 50 ns at every corner and VDC (review finding R8), 32.4 ns at tt and 2.5 V against the target of 30 ns. It rises 0.45 ns to 1.6 ns after V_GN falls. The project's rows `block_width`, `block_holds_output`, `hold_after_gate`, `hold_before_release`, `sample_after_hold` and `sample_end` hold these figures in `signoff run signoff/rectifier.toml`. The comparator output reads 25 mV to 53 mV while S_block is high.
 
-The schematic gives 17.1 ns at tt and 3.3 V, so the extracted cell runs S_block 1.8 times longer. The ramp's own wiring adds 22 fF to the 17 fF of the capacitor and the detector gates, and the detector outputs carry about 25 fF each. The wiring of the whole cell adds about 600 fF to the switching nets (90 fF on S_block, 80 fF on the delayed gate), and the bench's vctl current is 58 uA at ss_hot and 3.3 V, of which the bias takes 10.8 uA. Two such cells would add about 95 uA to the block's quiescent current, against the 30 uA that the plan gives the logic and delay cells. The cell must be drawn more compactly before it goes into the block.
+The schematic gives 17.1 ns at tt and 3.3 V, so the extracted cell runs S_block 1.8 times longer. The ramp's own wiring adds 22 fF to the 17 fF of the capacitor and the detector gates, and the detector outputs carry about 25 fF each.
+
+The cell draws too much current for the block. At ff_cold and 3.3 V the bench's vctl current is 68.6 uA, of which the bias takes 16.3 uA and the bench's loads about 4 uA, which leaves 48 uA for the logic of one side against the 15 uA that the plan gives it. The same run on the extracted netlist with its wiring capacitors removed reads 41.6 uA, so the wiring takes about 24 uA (540 fF switched each cycle, 82 fF on S_block, 67 fF on the delayed gate) and the devices with their junctions about 21 uA. The block's row `iq` (150 uA at 3.3 V) reads 72 uA to 84 uA now, so two such cells would break it. Narrower PMOS in the NOR gates (3 um instead of 6 um and 8 um) saved 5 uA and made the gate and on-sample edges 1.5 times slower, and drawing the rows closer (3 um between devices) saved 3 uA. The cell is therefore not placed in the block yet. It needs fewer and smaller gates and a denser layout first.
 
 ## Verilog against the transistor level
 
@@ -75,6 +80,6 @@ The `sampler` bench (`benches/sampler.tcl`, `post/sampler.py`) ramps vac through
 
 A positive sample time is later than the gate's vdd/2 crossing. The row `sample_time` holds its magnitude to 0.2 ns at every corner on the extracted cell, and every point meets it (review finding R1). The hand calculation at tt and 3.3 V gives +0.128 ns.
 
-The dummies leave 20 mV to 115 mV of injected charge on C1, which the reference path cancels. A 1 % mismatch between a path and its reference would leave 0.02 ns to 0.11 ns of sample time, which the Monte Carlo row off_delay_mc will see.
+The dummies leave 20 mV to 115 mV of injected charge on C1, which the reference path cancels, so mismatch between a path and its reference shows up as sample time. Forty mismatch samples of the extracted cell at tt (`signoff sim signoff/rectifier.toml sampler --samples 40 --corner tt --at vdd=1.8,3.3`, signoff's fixed seeds) read -0.128 ns with a standard deviation of 0.023 ns at 1.8 V (worst -0.176 ns) and 0.135 ns with 0.014 ns at 3.3 V (worst 0.168 ns). No sample passes 0.2 ns. This is a score and not a gate. The row off_delay_mc will hold the loop's residual delay under mismatch once the loops are built.
 
 The layout (`layout/sample_hold.tcl`) draws each switch with its dummies as one `kawlay::switch` and each capacitor as a 2 x 2 `kawlay::mim` array in a ring of dummy units on gnd. Each sampling switch, its transfer switch and its two capacitors form a column, four columns across and the capacitors two rows high, over a channel of metal4 tracks for the supplies, vac and the phases. The cell is 134.4 um by 103.1 um and is clean in signoff's drc and lvs. Magic warns that each switch's dummy gates miss a terminal, which a lone `kawlay::switch` does too. LVS matches all 38 devices.
