@@ -71,8 +71,10 @@ XMP2 source vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
 XMP3 ramp gn source vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 m=1
 XMN2 ramp gn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
 XC1 ramp gnd sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8 m=1
-* threshold detector, preset while gn is high
-XMP4 detect vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
+* threshold detector, preset while gn is high; its load turns off once it has
+* tripped, because it would otherwise run until the next turn-on
+XMP4 detect_load vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
+XMP24 detect done detect_load vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 m=1
 XMP5 detect s_off vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 m=1
 XMN3 detect ramp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 m=1
 * schmitt trigger
@@ -83,8 +85,8 @@ XMN4 lower detect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=1
 XMN5 done detect lower gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=1
 XMN6 lower done vctl gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=1
 * s_block = nor(gn, done), which pulls the comparator output low
-XMP9 nor1 gn vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 m=1
-XMP10 s_block done nor1 vctl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 m=1
+XMP9 nor1 gn vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=1
+XMP10 s_block done nor1 vctl sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=1
 XMN7 s_block gn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
 XMN8 s_block done gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
 * delayed gate
@@ -94,7 +96,8 @@ XMP12 gate_late gate_late_b vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 m=
 XMN10 gate_late gate_late_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 m=1
 * early detector, a wider nmos on the same ramp that trips a few ns before
 * the block detector, so that s_hold ends before s_block does
-XMP13 early vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
+XMP13 early_load vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
+XMP25 early early_done early_load vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 m=1
 XMP14 early s_off vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 m=1
 XMN11 early ramp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=6 L=1 m=1
 XMP15 early_done early vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 m=1
@@ -102,16 +105,16 @@ XMN12 early_done early gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=1
 * s_hold = s_block and not gate_late and not early_done
 XMP16 block_b s_block vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 m=1
 XMN13 block_b s_block gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
-XMP17 nor2 block_b vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 m=1
-XMP18 nor3 gate_late nor2 vctl sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 m=1
-XMP19 s_hold early_done nor3 vctl sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 m=1
+XMP17 nor2 block_b vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1
+XMP18 nor3 gate_late nor2 vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1
+XMP19 s_hold early_done nor3 vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1
 XMN14 s_hold block_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
 XMN15 s_hold gate_late gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
 XMN16 s_hold early_done gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
 * s_on_sample = nor(gn, gate_late, s_block)
-XMP20 nor4 gn vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 m=1
-XMP21 nor5 gate_late nor4 vctl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 m=1
-XMP22 s_on_sample s_block nor5 vctl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 m=1
+XMP20 nor4 gn vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=1
+XMP21 nor5 gate_late nor4 vctl sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=1
+XMP22 s_on_sample s_block nor5 vctl sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 m=1
 XMN17 s_on_sample gn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 m=1
 XMN18 s_on_sample gate_late gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=1
 XMN19 s_on_sample s_block gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=1

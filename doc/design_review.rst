@@ -54,7 +54,7 @@ Findings of the first review
      - The one-shot window of 15 ns to 36.9 ns was narrower than a bias-derived one-shot can hold.
      - medium
      - 15 ns to 50 ns at every corner, target 30 ns.
-     - The project's row ``block_width`` holds S_block to 15 ns to 50 ns on the extracted cell ``logic`` at every corner and at 1.8 V, 2.5 V and 3.3 V (``logic`` bench in ``signoff run signoff/rectifier.toml``). It reads 25.4 ns (ff_cold, 3.3 V) to 43.9 ns (ss_hot, 1.8 V), and 32.4 ns at tt and 2.5 V (``signoff sim signoff/rectifier.toml logic --at vdd=1.8,2.5,3.3``, ``doc/timing.md``). The cell is not placed in the block yet, so the rows ``single_pulse*`` stay pending.
+     - The project's row ``block_width`` holds S_block to 15 ns to 50 ns on the extracted cell ``logic`` at every corner and at 1.8 V, 2.5 V, 3.0 V and 3.3 V (``logic`` bench in ``signoff run signoff/rectifier.toml``). It reads 24.7 ns (ff_cold, 3.0 V) to 42.4 ns (ss_hot, 1.8 V), and 30.8 ns at tt and 3.0 V (``signoff sim signoff/rectifier.toml logic --at vdd=1.8,2.5,3.0,3.3``, ``doc/timing.md``). The cell is not placed in the block yet, so the rows ``single_pulse*`` stay pending.
 
 Cases of the second review
 --------------------------

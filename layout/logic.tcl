@@ -16,7 +16,7 @@ set gds [file join $root build gds $top.gds]
 # squaring stages, which keeps every slow node off the columns, then S_block
 # and the delayed gate, S_hold, and S_on_sample
 set rows {
-    {XMP2 XMP3 XMN2 XC1 XMP4 XMP5 XMN3 XMP6 XMP7 XMP8 XMN4 XMN5 XMN6 XMP13 XMP14 XMN11 XMP15 XMN12}
+    {XMP2 XMP3 XMN2 XC1 XMP4 XMP24 XMP5 XMN3 XMP6 XMP7 XMP8 XMN4 XMN5 XMN6 XMP13 XMP25 XMP14 XMN11 XMP15 XMN12}
     {XMP9 XMP10 XMN7 XMN8 XMN21 XMP1 XMN1 XMP11 XMN9 XMP12 XMN10}
     {XMP16 XMN13 XMP17 XMP18 XMP19 XMN14 XMN15 XMN16}
     {XMP20 XMP21 XMP22 XMN17 XMN18 XMN19 XMP23 XMN20}
@@ -58,7 +58,7 @@ proc draw {top schematic rows} {
         }
     }
 
-    set stack [place::stack $sets 0 0 110 $ports [dict create order {gnd} wide {} gap 4.5]]
+    set stack [place::stack $sets 0 0 105 $ports [dict create order {gnd} wide {} gap 3.0]]
     lassign [dict get $stack bbox] - - - height
 
     # ports at the top of their columns

@@ -16,9 +16,9 @@ While S_block is high an NMOS holds the comparator output low, so MN can't turn 
 
 ## Transistor-level logic
 
-The one-shot charges a MIM capacitor (cap_mim_m3_1, 2.8 um x 2.8 um) from one bias unit (W = 2 um, L = 2 um on vbp) once V_GN has fallen, and resets it while V_GN is high. The ramp drives the gates of two NMOS detectors (2 um and 6 um wide, L = 1 um), each against a second bias unit and preset high while V_GN is high. The trip points are NMOS thresholds and not a fraction of vctl, and the threshold-referenced bias follows an NMOS threshold too, so the width changes little with VDC. The wider detector trips a few ns earlier and ends S_hold through an inverter. The narrower one ends S_block through a Schmitt trigger, and S_block is the NOR of V_GN and the trigger's output. The non-overlap delay after the fall of V_GN is two inverters of 0.42 um by 1 um devices. S_hold is a three-input NOR (not S_block, the delayed gate, the early detector). S_on_sample is the NOR of V_GN, the delayed gate and S_block, with a 2 um NMOS on V_GN, so the on sample ends 0.4 ns to 0.9 ns after V_GN rises.
+The one-shot charges a MIM capacitor (cap_mim_m3_1, 2.8 um x 2.8 um) from one bias unit (W = 2 um, L = 2 um on vbp) once V_GN has fallen, and resets it while V_GN is high. The ramp drives the gates of two NMOS detectors (2 um and 6 um wide, L = 1 um), each against a second bias unit and preset high while V_GN is high. Each detector's load is switched off by the detector's own squared output once it has tripped, so it draws no current from the trip to the next turn-on. The trip points are NMOS thresholds and not a fraction of vctl, and the threshold-referenced bias follows an NMOS threshold too, so the width changes little with VDC. The wider detector trips a few ns earlier and ends S_hold through an inverter. The narrower one ends S_block through a Schmitt trigger, and S_block is the NOR of V_GN and the trigger's output. The non-overlap delay after the fall of V_GN is two inverters of 0.42 um by 1 um devices. S_hold is a three-input NOR (not S_block, the delayed gate, the early detector). S_on_sample is the NOR of V_GN, the delayed gate and S_block, with a 2 um NMOS on V_GN, so the on sample ends 0.34 ns to 0.81 ns after V_GN rises.
 
-The layout (`layout/logic.tcl`) stacks four groups of devices, each an NMOS row and a PMOS row around a channel of metal4 tracks, with a metal3 column for every shared net and port. The ramp, both detectors and their squaring stages share the lowest group, so that no slow node reaches a column. The cell is 130.5 um by 117.3 um. It is clean in signoff's drc and lvs.
+The layout (`layout/logic.tcl`) stacks four groups of devices, each an NMOS row and a PMOS row around a channel of metal4 tracks, with a metal3 column for every shared net and port. The ramp, both detectors and their squaring stages share the lowest group, so that no slow node reaches a column. Devices sit 3 um apart. The cell is 125.5 um by 111.3 um. It is clean in signoff's drc and lvs.
 
 ## Results of the logic cell
 
@@ -26,24 +26,24 @@ The `logic` bench (`benches/logic.tcl`) drives the extracted cell with gate puls
 
 | corner | VDC (V) | S_block (ns) | S_hold after V_GN falls (ns) | S_hold before S_block ends (ns) | S_on_sample after S_hold (ns) | S_on_sample end after V_GN rises (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 36.2 | 5.53 | 9.79 | 11.78 | 0.75 |
-| tt | 2.5 | 32.4 | 5.06 | 8.16 | 9.07 | 0.55 |
-| tt | 3.0 | 31.5 | 4.50 | 7.97 | 8.61 | 0.48 |
-| tt | 3.3 | 31.3 | 4.17 | 8.02 | 8.57 | 0.45 |
-| ss_hot | 1.8 | 43.9 | 5.25 | 12.77 | 15.00 | 0.92 |
-| ss_hot | 2.5 | 40.0 | 4.84 | 11.04 | 12.11 | 0.66 |
-| ss_hot | 3.0 | 38.8 | 5.00 | 10.80 | 11.56 | 0.57 |
-| ss_hot | 3.3 | 38.4 | 4.88 | 10.82 | 11.46 | 0.54 |
-| ff_cold | 1.8 | 29.0 | 5.82 | 7.53 | 9.19 | 0.63 |
-| ff_cold | 2.5 | 25.9 | 4.55 | 6.20 | 6.95 | 0.48 |
-| ff_cold | 3.0 | 25.3 | 3.72 | 6.09 | 6.62 | 0.42 |
-| ff_cold | 3.3 | 25.4 | 3.36 | 6.18 | 6.63 | 0.40 |
+| tt | 1.8 | 35.0 | 6.67 | 9.41 | 11.80 | 0.67 |
+| tt | 2.5 | 31.7 | 5.44 | 7.95 | 9.11 | 0.49 |
+| tt | 3.0 | 30.8 | 4.67 | 7.81 | 8.65 | 0.42 |
+| tt | 3.3 | 30.8 | 4.27 | 7.87 | 8.60 | 0.39 |
+| ss_hot | 1.8 | 42.4 | 6.83 | 12.30 | 15.01 | 0.81 |
+| ss_hot | 2.5 | 39.3 | 5.67 | 10.77 | 12.17 | 0.58 |
+| ss_hot | 3.0 | 38.3 | 5.46 | 10.59 | 11.61 | 0.51 |
+| ss_hot | 3.3 | 38.0 | 5.23 | 10.62 | 11.52 | 0.47 |
+| ff_cold | 1.8 | 27.9 | 6.43 | 7.22 | 9.21 | 0.58 |
+| ff_cold | 2.5 | 25.2 | 4.70 | 6.03 | 6.97 | 0.43 |
+| ff_cold | 3.0 | 24.7 | 3.76 | 5.95 | 6.63 | 0.37 |
+| ff_cold | 3.3 | 24.8 | 3.38 | 6.05 | 6.64 | 0.34 |
 
-S_block lies within 15 ns to 50 ns at every corner and VDC (review finding R8), 32.4 ns at tt and 2.5 V against the target of 30 ns. It rises 0.45 ns to 1.6 ns after V_GN falls. The project's rows `block_width`, `block_holds_output`, `hold_after_gate`, `hold_before_release`, `sample_after_hold` and `sample_end` hold these figures in `signoff run signoff/rectifier.toml`. The comparator output reads 25 mV to 53 mV while S_block is high.
+S_block lies within 15 ns to 50 ns at every corner and VDC (review finding R8), 30.8 ns at tt and 3.0 V against the target of 30 ns. It rises 0.58 ns to 2.3 ns after V_GN falls, the longest at ss_hot and 1.8 V. The project's rows `block_width`, `block_holds_output`, `hold_after_gate`, `hold_before_release`, `sample_after_hold` and `sample_end` hold these figures in `signoff run signoff/rectifier.toml`. The comparator output reads 25 mV to 53 mV while S_block is high.
 
-The schematic gives 17.1 ns at tt and 3.3 V, so the extracted cell runs S_block 1.8 times longer. The ramp's own wiring adds 22 fF to the 17 fF of the capacitor and the detector gates, and the detector outputs carry about 25 fF each.
+The schematic gives 14.0 ns at ff_cold and 3.3 V, so the extracted cell runs S_block 1.8 times longer. The ramp's own wiring adds about 20 fF to the 16 fF of the capacitor and the detector gates.
 
-The cell draws too much current for the block. At ff_cold and 3.3 V the bench's vctl current is 68.6 uA, of which the bias takes 16.3 uA and the bench's loads about 4 uA, which leaves 48 uA for the logic of one side against the 15 uA that the plan gives it. The same run on the extracted netlist with its wiring capacitors removed reads 41.6 uA, so the wiring takes about 24 uA (540 fF switched each cycle, 82 fF on S_block, 67 fF on the delayed gate) and the devices with their junctions about 21 uA. The block's row `iq` (150 uA at 3.3 V) reads 72 uA to 84 uA now, so two such cells would break it. Narrower PMOS in the NOR gates (3 um instead of 6 um and 8 um) saved 5 uA and made the gate and on-sample edges 1.5 times slower, and drawing the rows closer (3 um between devices) saved 3 uA. The cell is therefore not placed in the block yet. It needs fewer and smaller gates and a denser layout first.
+The cell draws too much current for the block. At ff_cold and 3.3 V the bench's vctl current is 59.4 uA, of which the bias takes 16.3 uA and the bench's loads about 4 uA, which leaves 39 uA for the logic of one side against the 15 uA that the plan gives it. The schematic leaves 10.5 uA, and the extracted netlist with its wiring capacitors removed 11.4 uA, so about 28 uA is wiring. The channel router runs every net of a group on a metal4 track 0.5 um from its neighbours across the whole group, and the shared nets on metal3 columns. That gives about 600 fF on the switching nets (87 fF on S_block, 77 fF on the delayed gate), much of it coupling between signals (19 fF from V_GN to S_block, 14 fF from the early detector's output to the delayed gate). The block's row `iq` (150 uA at 3.3 V) reads 72 uA to 84 uA now, so two such cells would break it. The cell is therefore not placed in the block yet. It needs a denser layout with short wires on the switching nets first.
 
 ## Verilog against the transistor level
 
@@ -51,13 +51,13 @@ The cell draws too much current for the block. At ff_cold and 3.3 V the bench's 
 
 | figure | Verilog | transistor level, tt, 2.5 V | transistor level, tt, 3.3 V |
 |---|---|---|---|
-| S_block (ns) | 30.0 | 32.4 | 31.3 |
-| S_block after V_GN falls (ns) | 0.0 | 0.78 | 0.53 |
-| S_hold after V_GN falls (ns) | 3.0 | 5.06 | 4.17 |
-| S_hold (ns) | 24.0 | 20.0 | 19.7 |
-| S_hold before S_block ends (ns) | 3.0 | 8.16 | 8.02 |
-| S_on_sample after S_hold (ns) | 3.0 | 9.07 | 8.57 |
-| S_on_sample end after V_GN rises (ns) | 0.0 | 0.55 | 0.45 |
+| S_block (ns) | 30.0 | 31.7 | 30.8 |
+| S_block after V_GN falls (ns) | 0.0 | 1.02 | 0.69 |
+| S_hold after V_GN falls (ns) | 3.0 | 5.44 | 4.27 |
+| S_hold (ns) | 24.0 | 19.3 | 19.3 |
+| S_hold before S_block ends (ns) | 3.0 | 7.95 | 7.87 |
+| S_on_sample after S_hold (ns) | 3.0 | 9.11 | 8.60 |
+| S_on_sample end after V_GN rises (ns) | 0.0 | 0.49 | 0.39 |
 
 The order of the edges is the same. The transistor level has two non-overlap times where the Verilog has one T_GAP: the delayed gate at the start of S_hold, and the difference of the two detectors' trip points at its end, which grows with the width of S_block.
 
