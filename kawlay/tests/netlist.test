@@ -42,10 +42,10 @@ test netlist-10 {the resistor netlister refuses what the generator refuses} -bod
     kawlay::netlist::res {w 0.7}
 } -returnCodes error -match glob -result {*parameter w = 0.7*}
 
-test netlist-9 {a power array is one device of all its fingers, body on the source} -body {
+test netlist-11 {a power array is one device of all its fingers, body on the source} -body {
     kawlay::netlist::power {nf 30 units 4 device pfet_g5v0d10v5 contacts 1 name mp}
 } -result ".subckt mp d g s gnd vdc\nXM1 d g s s sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 m=120\n.ends mp\n"
-test netlist-10 {the power netlister refuses a ringless array} -body {
+test netlist-12 {the power netlister refuses a ringless array} -body {
     kawlay::netlist::power {guard 0}
 } -returnCodes error -match glob -result {*parameter guard = 0 is refused*}
 
