@@ -41,7 +41,7 @@ The `logic` bench (`benches/logic.tcl`) drives the extracted cell with gate puls
 
 S_block lies within 15 ns to 50 ns at every corner and VDC (review finding R8), 30.8 ns at tt and 3.0 V against the target of 30 ns. It rises 0.58 ns to 2.3 ns after V_GN falls, the longest at ss_hot and 1.8 V. The project's rows `block_width`, `block_holds_output`, `hold_after_gate`, `hold_before_release`, `sample_after_hold` and `sample_end` hold these figures in `signoff run signoff/rectifier.toml`. The comparator output reads 25 mV to 53 mV while S_block is high.
 
-The schematic gives 14.0 ns at ff_cold and 3.3 V, so the extracted cell runs S_block 1.8 times longer. The ramp's own wiring adds about 20 fF to the 16 fF of the capacitor and the detector gates.
+The schematic gives 14.0 ns at ff_cold and 3.3 V, so the extracted cell runs S_block 1.8 times longer. The ramp's own wiring adds about 19 fF to the capacitor's 18 fF.
 
 The cell draws too much current for the block. At ff_cold and 3.3 V the bench's vctl current is 59.4 uA, of which the bias takes 16.3 uA and the bench's loads about 4 uA, which leaves 39 uA for the logic of one side against the 15 uA that the plan gives it. The schematic leaves 10.5 uA, and the extracted netlist with its wiring capacitors removed 11.4 uA, so about 28 uA is wiring. The channel router runs every net of a group on a metal4 track 0.5 um from its neighbours across the whole group, and the shared nets on metal3 columns. That gives about 600 fF on the switching nets (87 fF on S_block, 77 fF on the delayed gate), much of it coupling between signals (19 fF from V_GN to S_block, 14 fF from the early detector's output to the delayed gate). The block's row `iq` (150 uA at 3.3 V) reads 72 uA to 84 uA now, so two such cells would break it. The cell is therefore not placed in the block yet. It needs a denser layout with short wires on the switching nets first.
 
