@@ -5,6 +5,12 @@ namespace eval kawlay::netlist {
     }
 }
 
+# the name parameter, or the generator's own name when it is empty
+proc kawlay::netlist::subckt_name {checked default} {
+    set name [dict get $checked name]
+    return [expr {$name eq {} ? $default : $name}]
+}
+
 proc kawlay::netlist::number {value} {
     set text [format %.3f $value]
     set text [string trimright [string trimright $text 0] .]
@@ -26,10 +32,7 @@ proc kawlay::netlist::device {params {nodes {d g s b}} {instance XM1}} {
 
 proc kawlay::netlist::mos {params} {
     set checked [kawlay::params::mos $params]
-    set name [dict get $checked name]
-    if {$name eq {}} {
-        set name kawlay_mos
-    }
+    set name [subckt_name $checked kawlay_mos]
     set lines [list ".subckt $name d g s b" [device $params] ".ends $name"]
     return "[join $lines \n]\n"
 }
@@ -37,10 +40,7 @@ proc kawlay::netlist::mos {params} {
 # a ring holds no device, only its two nets
 proc kawlay::netlist::guard {params} {
     set checked [kawlay::params::guard $params]
-    set name [dict get $checked name]
-    if {$name eq {}} {
-        set name kawlay_guard
-    }
+    set name [subckt_name $checked kawlay_guard]
     set ports [list [dict get $checked pnet] [dict get $checked nnet]]
     return ".subckt $name [join $ports]\n.ends $name\n"
 }
@@ -59,10 +59,7 @@ proc kawlay::netlist::res {params {nodes {p n gnd}} {instance XR1}} {
 # the body taps sit on the source busses, so the body is the source
 proc kawlay::netlist::power {params} {
     set checked [kawlay::params::power $params]
-    set name [dict get $checked name]
-    if {$name eq {}} {
-        set name kawlay_power
-    }
+    set name [subckt_name $checked kawlay_power]
     set mos [dict create device [dict get $checked device] w [dict get $checked w] l [dict get $checked l] \
             nf [expr {[dict get $checked nf] * [dict get $checked units]}]]
     set rings [list [dict get $checked pnet] [dict get $checked nnet]]
@@ -94,10 +91,7 @@ proc kawlay::netlist::switch {params {nodes {a b ph phb body}} {prefix XM}} {
 
 proc kawlay::netlist::switch_subckt {params} {
     set checked [kawlay::params::switch $params]
-    set name [dict get $checked name]
-    if {$name eq {}} {
-        set name kawlay_switch
-    }
+    set name [subckt_name $checked kawlay_switch]
     return ".subckt $name a b ph phb body\n[switch $params]\n.ends $name\n"
 }
 
@@ -130,10 +124,7 @@ proc kawlay::netlist::mim {params {nodes {}} {instance XC1}} {
 
 proc kawlay::netlist::mim_subckt {params} {
     set checked [kawlay::params::mim $params]
-    set name [dict get $checked name]
-    if {$name eq {}} {
-        set name kawlay_mim
-    }
+    set name [subckt_name $checked kawlay_mim]
     set ports {top bottom}
     if {[dict get $checked dummy]} {
         lappend ports [dict get $checked dnet]

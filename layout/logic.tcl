@@ -71,12 +71,4 @@ proc draw {top schematic rows} {
     }
 }
 
-if {[catch {
-    draw $top $schematic $rows
-    gds write $gds
-} message]} {
-    puts stderr "layout of $top failed: $message"
-    puts stderr $::errorInfo
-    exit 2
-}
-quit -noprompt
+place::build $top $gds {draw $top $schematic $rows}

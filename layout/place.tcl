@@ -8,6 +8,19 @@ namespace eval place {
     variable room 2.0
 }
 
+# a layout script's drawing, then its GDS; an error exits 2 so that make stops
+proc place::build {top gds body} {
+    if {[catch {
+        uplevel #0 $body
+        gds write $gds
+    } message]} {
+        puts stderr "layout of $top failed: $message"
+        puts stderr $::errorInfo
+        exit 2
+    }
+    quit -noprompt
+}
+
 # the schematics give W and L in um with no unit suffix, as the kit's subcircuits take them
 proc place::number {text} {
     if {![string is double -strict $text]} {

@@ -293,12 +293,4 @@ proc draw {top schematic} {
     return [list $width $height]
 }
 
-if {[catch {
-    draw $top $schematic
-    gds write $gds
-} message]} {
-    puts stderr "layout of $top failed: $message"
-    puts stderr $::errorInfo
-    exit 2
-}
-quit -noprompt
+place::build $top $gds {draw $top $schematic}

@@ -420,12 +420,4 @@ proc sample_hold::draw {top schematic} {
     }
 }
 
-if {[catch {
-    sample_hold::draw $top $schematic
-    gds write $gds
-} message]} {
-    puts stderr "layout of $top failed: $message"
-    puts stderr $::errorInfo
-    exit 2
-}
-quit -noprompt
+place::build $top $gds {sample_hold::draw $top $schematic}
