@@ -7,9 +7,9 @@ MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
 KAWLAY  = $(wildcard kawlay/*.tcl) $(wildcard layout/*.tcl)
 CELLS   = rectifier logic sample_hold
-SCHEMATICS = cells/rectifier.spice cells/sample_hold.spice
+SCHEMATICS = cells/rectifier.spice cells/rectifier_ea.spice cells/sample_hold.spice
 
-.PHONY: all setup layout extracted netlist signoff test unit oppoint wiring clean
+.PHONY: all setup layout extracted netlist signoff test unit oppoint wiring ceiling clean
 
 all: setup layout signoff
 
@@ -20,7 +20,10 @@ build/setup.stamp: .ci/setup requirements.txt
 	bash .ci/setup
 	mkdir -p build && touch $@
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) build/gds/adiode.gds
+
+# the cell adiode is drawn by the rectifier's script and written out of its GDS
+build/gds/adiode.gds: build/gds/rectifier.gds
 
 build/gds/%.gds: layout/%.tcl $(KAWLAY) $(SCHEMATICS)
 	mkdir -p build/gds build/layout
@@ -73,6 +76,28 @@ wiring: build/rc/rectifier_rc.spice
 
 oppoint: setup layout extracted
 	$(PYTHON) benches/collect_oppoint.py -j $(JOBS)
+
+# the ceiling study (study/ceiling/README.md), outside CI: the block's variant with
+# each side's offset controls as pins, extracted as the block is, and its runs
+STUDY_PORTS = vac1 vac2 vdc vctl gnd v_ea_off1 v_ea_on1 s_off1 s_on1 s_block1 v_ea_off2 v_ea_on2 s_off2 s_on2 s_block2
+
+build/study/rectifier_ea.gds: layout/rectifier.tcl $(KAWLAY) $(SCHEMATICS)
+	mkdir -p build/study/layout
+	cd build/study/layout && VARIANT=ea $(MAGIC_RUN) $(CURDIR)/$< > rectifier_ea.log 2>&1 || (tail -40 rectifier_ea.log; exit 1)
+	test -s $@
+
+build/study/rc/full/rectifier_ea_full.spice: build/study/rectifier_ea.gds layout/resistance.tcl
+	mkdir -p build/study/rc/full
+	cd build/study/rc/full && GDS=$(CURDIR)/$< TOP=rectifier_ea STYLE='ngspice()' NETS='$(SIGNOFF_NETS)' CAPS=1 \
+		OUT=rectifier_ea_full.spice $(MAGIC_RUN) $(CURDIR)/layout/resistance.tcl > resistance.log 2>&1 || (tail -20 resistance.log; exit 1)
+	test -s $@
+
+build/study/rc/rectifier_ea.spice: build/study/rc/full/rectifier_ea_full.spice post/reduce.py post/wiring.py
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) post/reduce.py $< -o $@ --subckt rectifier_ea --ports $(STUDY_PORTS) \
+		$(SIGNOFF_NETS:%=--net %) --tolerance $(MERGE_TOLERANCE) --sparsify $(SPARSIFY)
+
+ceiling: setup build/study/rc/rectifier_ea.spice
+	$(PYTHON) study/ceiling/run.py -j $(JOBS)
 
 clean:
 	rm -rf build

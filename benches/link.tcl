@@ -93,6 +93,13 @@ proc link::deck {primary rl c2 extra} {
 
 * the inductor voltages jump where a stored state starts, and trap can stop there on a too-small step
 .option method=gear
+* the operating point goes straight to gmin stepping: its first direct iteration found another
+* solution from a state of the block whose active diode has offset devices (vbp 2.62 V at vdc 3.11 V,
+* -1.35 mA through vq, at tt, 3.0 V and 500 ohm), where gmin stepping found the working one. That
+* solution, and one with 1.85 mA that gmin stepping found at tt and 3.3 V, had the joint between the
+* two drawn segments of the bias's 50 um resistor near 1e14 V; post/reduce.py now joins such segments
+* into one device and neither is found. The option stays because every stored state was made with it
+.option noopiter
 
 * primary, series tuned
 @PRIMARY@
@@ -121,6 +128,62 @@ rl vdc 0 @RL@
 }]
 }
 
+# the primary with its amplitude on node amp, regulated toward vdd by an integrator on the VDC error
+# (gain in volts per second per volt) until tfreeze and held after it; phase in degrees at t = 0.
+# damping (seconds, volts of amplitude per volt per second) takes the rate of change of VDC, through
+# four 1 MHz poles, off the amplitude until tfreeze. What is left of the 27 MHz ripple in the term
+# moves VDC as an amplitude offset would: with two 1.5 MHz poles it put 20 mV peak to peak on the
+# amplitude at 1e-7 s (ss_hot, 3.0 V, 500 ohm) and the amplitude the integrator settled on was 0.4 %
+# short of the one that holds VDC without the term; with three 1 MHz poles VDC still fell 1.5 mV in
+# the 60 cycles after the freeze at ss_hot and 3.0 V on both loads. The block and the
+# link have an envelope mode of about 110 cycles that the integrator alone drives unstable: at ss_hot,
+# 3.0 V and 500 ohm it decays with a time constant of about 900 cycles at a fixed amplitude, and at tt,
+# 1.8 V and 2 kohm it does not decay (benches/README.md)
+proc link::regulated {vdd gain tfreeze {phase 0} {damping 0}} {
+    set amplitude [expr {$damping != 0 ? "v(amp) - (time < $tfreeze ? $damping * v(rgdv) : 0)" : "v(amp)"}]
+    set primary [string map [list @VDD@ $vdd @GAIN@ $gain @TF@ $tfreeze @PHASE@ $phase @AMP@ $amplitude] \
+{bp p0 0 v = max(@AMP@, 0) * sin(2 * pi * fs * time + @PHASE@ * pi / 180)
+bint 0 amp i = time < @TF@ ? @GAIN@ * (@VDD@ - v(vdc)) : 0
+camp amp 0 1
+ramp amp 0 1e12}]
+    if {$damping != 0} {
+        append primary {
+ergf1 rgf1 0 vdc 0 1
+rrgf1 rgf1 rgf2 1k
+crgf1 rgf2 0 159p
+ergf2 rgf3 0 rgf2 0 1
+rrgf2 rgf3 rgf4 1k
+crgf2 rgf4 0 159p
+ergf3 rgf5 0 rgf4 0 1
+rrgf3 rgf5 rgf6 1k
+crgf3 rgf6 0 159p
+ergf4 rgf7 0 rgf6 0 1
+rrgf4 rgf7 rgvf 1k
+crgf4 rgvf 0 159p
+brgd rgdv 0 v = ddt(v(rgvf))}
+    }
+    return $primary
+}
+
+# the bias's inner nets as the deck names them: the layout labels them, the schematic has them in xbias
+proc link::bias_nodes {} {
+    if {[netlist_kind] eq "extracted"} {
+        return {bias_x_v xdut.bias_x bias_y_v xdut.bias_y bias_z_v xdut.bias_z}
+    }
+    return {bias_x_v xdut.xbias.x bias_y_v xdut.xbias.y bias_z_v xdut.xbias.z}
+}
+
+# the .save card of the vectors a state is read from (post/oppoint.py), with extra names
+proc link::save_card {args} {
+    set names {v(vdc) v(s1) v(s2) v(p1) v(p2)}
+    lappend names {*}$args i(vsl1) i(vsl2) i(vs1) v(xdut.vbp)
+    foreach {column node} [bias_nodes] {
+        lappend names v($node)
+    }
+    lappend names i(vq)
+    return ".save [join $names]"
+}
+
 # a stored state as the primary source, the .ic and .nodeset cards and the inductor current kicks;
 # guess stands in for the bias line of a state made before it was stored
 proc link::restored {state {guess {}}} {
@@ -141,11 +204,36 @@ proc link::restored {state {guess {}}} {
     set kick2 [expr {($vac1_v - $vac2_v) / $rs2 - $il2_a}]
     # the sources fall to zero in 10 ps rather than 1 ps, because at ss_hot the real block stopped on a
     # too-small step inside a 1 ps fall; C1 loses at most a few mV more charge in the longer one
-    # the bias has a second solution with about 1.8 mA in the control circuits, which the operating point
-    # finds from some states; the stored bias line steers it to the working one without holding it there
+    # The bias line and the bias's inner nets are held by .ic where the state has them all. Left to the
+    # operating point, with the stored line as a .nodeset, the bias started 30 mV to 50 mV under its
+    # running value, and at ss_hot, 3.0 V and 500 ohm the ten-cycle means of VDC ran 12 mV to 17 mV
+    # under those of the run the state was taken from, against 1.4 mV to 2.7 mV with the four nets
+    # held. Held by .ic alone, without its inner nets, the line sat about 40 mV above the bias's own
+    # DC value at that instant, and let go at t = 0 it fell to 0.1 V within a nanosecond and VDC jumped
+    # about 100 mV at tt and 1.8 V. A state without any of the inner nets (made before they were
+    # stored) is steered by the .nodeset alone; one with some of them, or with one that is not a
+    # number, is refused
+    set held {}
+    set missing 0
+    foreach {column node} [bias_nodes] {
+        if {![dict exists $state $column] || [dict get $state $column] eq ""} {
+            incr missing
+        } elseif {![string is double -strict [dict get $state $column]]} {
+            fail "the stored state's $column is not a number: [dict get $state $column]"
+        } else {
+            lappend held "v($node)=[dict get $state $column]"
+        }
+    }
+    if {$missing == 0} {
+        set bias ".ic v(xdut.vbp)=$vbp_v [join $held]"
+    } elseif {$missing == 3} {
+        set bias ".nodeset v(xdut.vbp)=$vbp_v"
+    } else {
+        fail "the stored state has only some of the bias's inner nets"
+    }
     set cards [join [list \
         ".ic v(vdc)=$vdc_v v(s1)=$vac1_v v(s2)=$vac2_v v(p1)=$vc1_v" \
-        ".nodeset v(xdut.vbp)=$vbp_v" \
+        $bias \
         "il1 0 p3 pwl(0 $il1_a 10p 0)" \
         "il2 s5 s3 pwl(0 $kick2 10p 0)"] \n]
     return [list $primary $cards]

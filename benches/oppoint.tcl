@@ -13,9 +13,28 @@ set freeze 160
 set gain 5e4
 
 # each trim pass runs from the last state at a corrected amplitude; post/oppoint.py judges
-# whether a state is settled
-set trim_cycles 80
+# whether a state is settled. A restart rings: at tt, 3.0 V and 500 ohm, at a fixed amplitude
+# within 0.1 mV of its value, VDC swung by about 2 mV with a period of about 80 cycles and its
+# ten-cycle means came within 0.5 mV of each other only after about 200 cycles, so six passes of
+# 80 cycles did not settle that key on the block with offset devices; a pass runs 240 cycles
+set trim_cycles 240
 set trim_passes 6
+
+# a state whose mean VDC misses by more than regulate_beyond, or whose ten-cycle means drift by more
+# than regulate_drift, is brought near with the amplitude regulated, because a secant on the mean of a
+# ringing pass overshoots and a new amplitude excites the block's envelope mode again. A regulated pass
+# runs from the last state with an integrator of regulate_gain and a damping term of regulate_damping
+# (link::regulated) until regulate_freeze and a fixed amplitude after it. The gain and damping were
+# chosen from regulated passes of 300 cycles from unsettled states (benches/README.md): at ss_hot,
+# 3.0 V and 500 ohm, 2e4 and 1e-7 s took VDC from a swing of 0.1 V to within 0.3 mV of the row's VDC
+# with 0.01 mV of drift while the term was on, where the start-up's integrator alone drove the mode
+# up to 1.4 V of swing
+set regulate_beyond 0.02
+set regulate_drift 0.002
+set regulate_cycles 360
+set regulate_freeze 280
+set regulate_gain 2e4
+set regulate_damping 1e-7
 
 # a first pass has no measured input capacitance yet
 if {[file exists [file join $link::root benches input_cap.csv]]} {
@@ -54,11 +73,28 @@ proc trim {name state amp {guess {}}} {
     global folder trim_cycles period rl c2
     dict set state amp_v $amp
     lassign [link::restored $state $guess] primary cards
-    set control [string map [list @CARDS@ $cards @STOP@ [expr {$trim_cycles * $period}] @MAX@ $link::maxstep] {@CARDS@
-.save v(vdc) v(s1) v(s2) v(p1) v(p2) i(vsl1) i(vsl2) i(vs1) v(xdut.vbp) i(vq)
+    set control [string map [list @CARDS@ $cards @SAVE@ [link::save_card] @STOP@ [expr {$trim_cycles * $period}] \
+            @MAX@ $link::maxstep] {@CARDS@
+@SAVE@
 .tran 50p @STOP@ 0 @MAX@}]
     link::ngspice $name [link::deck $primary $rl $c2 $control]
     return [record $name $trim_cycles --amp $amp --phase [dict get $state phase_deg]]
+}
+
+# a pass from a state with the amplitude regulated toward vdd until the freeze; its state reads
+# the amplitude from the integrator
+proc regulate {name state} {
+    global folder regulate_cycles regulate_freeze period rl c2 regulate_gain regulate_damping vdd
+    lassign [link::restored $state] - cards
+    set primary [link::regulated $vdd $regulate_gain [expr {$regulate_freeze * $period}] [dict get $state phase_deg] \
+            $regulate_damping]
+    set control [string map [list @CARDS@ $cards @AMP@ [dict get $state amp_v] @STOP@ [expr {$regulate_cycles * $period}] \
+        @MAX@ $link::maxstep @SAVE@ [link::save_card v(amp)]] {@CARDS@
+.ic v(amp)=@AMP@
+@SAVE@
+.tran 50p @STOP@ 0 @MAX@}]
+    link::ngspice $name [link::deck $primary $rl $c2 $control]
+    return [record $name $regulate_cycles --phase [dict get $state phase_deg]]
 }
 
 if {$stored ne {}} {
@@ -68,19 +104,18 @@ if {$stored ne {}} {
     # start-up from rest with the output precharged
     set start [expr {$vdd / (6.0 + 2.0 * ($rl >= 2000))}]
     set tfreeze [expr {$freeze * $period}]
-    set primary [string map [list @VDD@ $vdd @GAIN@ $gain @TF@ $tfreeze] {bp p0 0 v = max(v(amp), 0) * sin(2 * pi * fs * time)
-bint 0 amp i = time < @TF@ ? @GAIN@ * (@VDD@ - v(vdc)) : 0
-camp amp 0 1
-ramp amp 0 1e12}]
-    set control [string map [list @BIAS@ [bias_guess] @VDD@ $vdd @START@ $start @STOP@ [expr {$startup_cycles * $period}] @MAX@ $link::maxstep] {.ic v(vdc)=@VDD@ v(amp)=@START@
+    set primary [link::regulated $vdd $gain $tfreeze]
+    set control [string map [list @BIAS@ [bias_guess] @VDD@ $vdd @START@ $start @STOP@ [expr {$startup_cycles * $period}] \
+            @MAX@ $link::maxstep @SAVE@ [link::save_card v(amp)]] {.ic v(vdc)=@VDD@ v(amp)=@START@
 .nodeset v(xdut.vbp)=@BIAS@
-.save v(vdc) v(s1) v(s2) v(p1) v(p2) v(amp) i(vsl1) i(vsl2) i(vs1) v(xdut.vbp) i(vq)
+@SAVE@
 .tran 50p @STOP@ 0 @MAX@}]
     link::ngspice startup [link::deck $primary $rl $c2 $control]
     set result [record startup $startup_cycles]
     set name startup
 }
 set history [list [list [dict get $result amp_v] [dict get $result vdc_mean_v]]]
+set regulated 0
 
 # trim the amplitude until the settled mean VDC is on target
 set pass 0
@@ -90,6 +125,16 @@ while {![dict get $result settled]} {
         link::fail "mean VDC is [dict get $result vdc_mean_v] V, drift [dict get $result drift_mv] mV after $trim_passes trim passes"
     }
     set state [lindex [link::read_table [file join $folder $name.csv]] 0]
+    # a key that has once needed a regulated pass rings at a fixed amplitude, so its later passes are
+    # regulated too: at ss_hot and 3.0 V, secant trims after a regulated pass that ended 1.3 mV and
+    # 1.9 mV off drifted by 0.7 mV to 4.6 mV on both loads
+    if {$regulated || abs([dict get $result vdc_mean_v] - $vdd) > $regulate_beyond || abs([dict get $result drift_mv]) > 1e3 * $regulate_drift} {
+        set regulated 1
+        set name regulate$pass
+        set result [regulate $name $state]
+        set history [list [list [dict get $result amp_v] [dict get $result vdc_mean_v]]]
+        continue
+    }
     lassign [lindex $history end] amp mean
     if {[llength $history] > 1} {
         lassign [lindex $history end-1] amp_before mean_before

@@ -10,32 +10,37 @@ XMN2 vac2 gn2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 m=22
 
 * push-pull common-gate comparator, after Adaptive On/Off Delay-Compensated
 * Active Rectifiers for Wireless Power Transfer Systems, Section III.
-* current into inject_off trips it early on a rising vac (off-delay), current
-* into inject_on trips it early on a falling vac (on-delay). both are left
-* open until the compensation loops are added.
-.subckt comparator vac out vbp inject_off inject_on vctl gnd
-XMP1 inject_on vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=3
-XMN1 inject_on inject_on gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1
-XMP2 inject_off vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=3
-XMN2 inject_off inject_on vac gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1
-XMN3 mirror inject_on vac gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1
-XMP3 mirror mirror vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1
+* current into inject_off trips it early on a rising vac (off-delay). the
+* reference diode xmn1 returns to gnd through ref, and current into ref lifts
+* the common gate by that current times the resistor under ref in adiode, which
+* trips it early on a falling vac (on-delay).
+* every device of adiode carries the junction areas and perimeters that the
+* kit's symbols give a single finger (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
+.subckt comparator vac out vbp inject_off inject_on ref vctl gnd
+XMP1 inject_on vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 inject_on inject_on ref gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 inject_off vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 inject_off inject_on vac gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 mirror inject_on vac gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 mirror mirror vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-XMP4 out mirror vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 m=1
-XMN4 out inject_off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 m=1
+XMP4 out mirror vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4 out inject_off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends comparator
 
-* tapered inverter chain
+* inverter chain, skewed toward the rising gate edge (the on edge), whose delay
+* the on-offset must otherwise take back: every stage that drives gn upward
+* (stage 1 and 3 pulling down, 2 and 4 pulling up) is the wider device
 .subckt gate_driver in gn vdc gnd
-XMP1 n1 in vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 m=1
-XMN1 n1 in gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 m=1
-XMP2 n2 n1 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 m=1
-XMN2 n2 n1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 m=1
-XMP3 n3 n2 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 m=4
-XMN3 n3 n2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 m=1
-XMP4 gn n3 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=6
-XMN4 gn n3 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=5
+XMP1 n1 in vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 n1 in gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 n2 n1 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2 n2 n1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 n3 n2 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN3 n3 n2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP4 gn n3 vdc vdc sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=7 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN4 gn n3 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends gate_driver
 
 * threshold-referenced bias
@@ -123,15 +128,40 @@ XMN20 s_on s_on_sample gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=1
 XMN21 out s_block gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 m=1
 .ends logic
 
-* comparator and gate driver of one side
-.subckt adiode vac gn vbp vdc vctl gnd
-Xcomparator vac out vbp inject_off inject_on vctl gnd comparator
+* active diode of one side: comparator, offset devices and gate driver.
+* mc1 (v_ea_off) adds current into inject_off through ms1 while s_off is low,
+* that is while the gate is high. mc3 (v_ea_on) adds current into ref through
+* ms3 while s_on is low, which lifts the common gate by that current times
+* rref; mb1 shorts rref to gnd at all other times, so that the reference
+* carries no offset outside the on window. the common gate follows ref only as
+* fast as its charging current lets it, so mc4 (v_ea_on, about 0.4 of mc3's
+* current at tt and 3.0 V) adds current into inject_on itself through ms4 in
+* the same window. s_on is a
+* clean logic phase, low only in a short window before the gate rises: the
+* logic makes it from s_on_sample through an inverter whose nmos source is on
+* vac (Adaptive On/Off Delay-Compensated Active Rectifiers for Wireless Power
+* Transfer Systems, Section III-A) and two inverters after it, because s_on
+* itself would follow vac down and open the switches only as vac fell under
+* their thresholds. xmn5 holds the comparator output low while s_block is high.
+.subckt adiode vac gn vbp vdc vctl gnd v_ea_off v_ea_on s_off s_on s_block
+Xcomparator vac out vbp inject_off inject_on ref vctl gnd comparator
+XMC1 c1 v_ea_off vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS1 inject_off s_off c1 vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3 c3 v_ea_on vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3 ref s_on c3 vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4 c4 v_ea_on vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS4 inject_on s_on c4 vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 ref s_on gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRref ref gnd gnd sky130_fd_pr__res_xhigh_po_0p35 L=1.5 m=1
+XMN5 out s_block gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdriver out gn vdc gnd gate_driver
 .ends adiode
 
 .subckt rectifier vac1 vac2 vdc vctl gnd
 Xpower vac1 vac2 vdc gn1 gn2 gnd power_stage
-Xdiode1 vac1 gn1 vbp vdc vctl gnd adiode
-Xdiode2 vac2 gn2 vbp vdc vctl gnd adiode
+* until the loops are placed, each side's offset devices are held off: v_ea at
+* vctl, both windows shut, s_block low
+Xdiode1 vac1 gn1 vbp vdc vctl gnd vctl vctl vctl vctl gnd adiode
+Xdiode2 vac2 gn2 vbp vdc vctl gnd vctl vctl vctl vctl gnd adiode
 Xbias vbp vctl gnd bias
 .ends rectifier

@@ -149,3 +149,33 @@ The post steps, benches and tests were read in full and probed with synthetic wa
      - The review said the VDC cases sit just inside and just past 10 mV in both directions, but neither had a case at -9.8 mV. The sizing report gave a finger count of another finger width.
      - fixed in the tests and documents
      - ``tests/test_post.py`` has -9.8 mV for mean VDC and drift. ``doc/sizing.md`` gives 284 power fingers, 142 on each side, as in the extraction of ``make extracted`` of the 50 um layout.
+
+Findings of the review of the control cells and the on edge
+-----------------------------------------------------------
+
+The active diode was reworked on the measurement that opens the plan's section "Active diode": ideal offset currents in the extracted block null the off edge but leave VCR at 0.862 at ss_hot and 1.8 V, because the on-offset runs out of headroom. C2, C4 and C5 are the findings of the same review that bear on the active diode (``../shared/design-review.md``, "Review of the control cells and the on edge"); C1 and C3 belong to the loops and the sampling paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - id
+     - failing case
+     - status
+     - covered by
+   * - D1
+     - The on-offset current went into the reference diode's own node, which takes current as a diode does and sits a gate-source voltage above gnd, so at 1.8 V the on-delay stayed at 3.4 ns to 4 ns at 300 uA or 600 uA and VCR stopped at 0.862 at ss_hot.
+     - in part
+     - The on-offset now flows into ref, under the reference diode, through Rref (linear, 9.9 kohm from the kit's sheet resistance, and MC3 keeps more than 1 V across itself at 1.8 V while ref stays under 0.8 V), with MC4 charging the common gate in the same window and the window itself shut by MB1 outside it (``doc/loops.md``). ``tests/test_adiode.py`` holds the offset per microampere of both edges within 20 % of a small-signal figure at tt and 3.0 V. The driver is skewed toward the rising gate edge (1.75 ns against 2.82 ns at ss_hot and 1.8 V, ``study/adiode/edges.py driver``). With the window switches 4 um wide (1 um switches set each branch's current at 1.8 V to a quarter of its current device's, ``study/adiode/branches.py``), the ceiling study (``study/ceiling/ceiling.md``, ``doc/loops.md``) reaches the targets of delay, VCR and PCE at tt and ss_hot at 3.0 V and 3.3 V (VCR 0.940 to 0.954, off-delay +0.38 ns to +0.43 ns, on-delay -0.21 ns at ss_hot; at tt the settling run found no on edge and 30 mV lower read +0.13 ns and +0.15 ns), but not at 1.8 V, where both loops run their offset devices to V_ea = 0 V: at tt the residual delays are +2.13 ns and +2.61 ns and VCR 0.884 (+4.06 ns, +3.47 ns and 0.852 with the 1 um switches), and ss_hot gave no settled run (VCR 0.865 at its settling point). Reverse current (5.1 mA to 6.7 mA at 3.0 V and 3.3 V) misses its target. The block with this active diode is not signed off yet, because five of its stored states could not be made (``doc/loops.md``).
+   * - C2
+     - The budget let the comparator's bias fall to 8 uA, which lengthens the on-delay the loop cannot absorb at 1.8 V.
+     - held
+     - The comparator's bias is unchanged (9 uA per branch at tt and 3.3 V). No lower bias was tried in the ceiling study, so the bias may not fall until it is.
+   * - C4
+     - The floorplan put the offset devices 150 um to 250 um from the comparator, 15 fF to 25 fF of wire on injection nodes of about 10 uA.
+     - in part
+     - The offset devices and their switches are drawn in the active diode's own cell, beside the comparator (``layout/rectifier.tcl``, cell ``adiode``), and the V_ea nets reach them on their own tracks. The channel style still puts 31 fF on inject_off, 50 fF on inject_on, 43 fF on ref and 54 fF on the comparator output (``python3 study/adiode/node_caps.py build/study/rc/rectifier_ea.spice``), against a few femtofarads; the extracted cell's comparator takes 3.73 ns on the on edge at tt and 3.0 V against 1.74 ns for the schematic (``python3 study/adiode/hand.py``). The V_ea nets are not shielded yet.
+   * - C5
+     - Forcing V_ea to the best figures is not where the loops settle: the on loop nulls vac at the end of S_on_sample, 0.34 ns to 0.81 ns after the gate's rise.
+     - covered by the study
+     - The ceiling study reports every point at the loops' own settling points, found by ideal sampled loops (vac at 0 V as the gate falls, and 0.2 ns after the gate rises), as well as at the V_ea of highest PCE (``study/ceiling/README.md``, ``study/ceiling/ceiling.md``). At 3.0 V and 3.3 V the settling point and the best V_ea differ by at most 0.03 point of PCE and 0.07 ns of on-delay; at 1.8 V both loops end at the range of their offset devices. The row sample_end of the logic cell, which holds the on sample's end to the gate's rise, is the timing logic's.

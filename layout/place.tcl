@@ -168,11 +168,18 @@ proc place::device {device x y strap gap} {
     return [list [list $device $params $result $kind] $next]
 }
 
-# stubs from one placed device to its tracks; a lower-row device faces up
-proc place::device_stubs {entry track_y side} {
+# stubs from one placed device to its tracks; a lower-row device faces up.
+# pass body draws only the body tap's stub, pass rest the others: a group
+# runs the body pass over all its devices first, because a drain stub leaves
+# toward the next device and would otherwise take the x of that device's
+# 0.26 um tap strip
+proc place::device_stubs {entry track_y side {pass all}} {
     lassign $entry device params result kind
     set nodes [dict get $device nodes]
     if {$kind eq "mim"} {
+        if {$pass eq "body"} {
+            return
+        }
         if {$side ne "upper"} {
             error "place: a MiM capacitor goes in the upper row, where its plate stub runs down"
         }
@@ -197,6 +204,9 @@ proc place::device_stubs {entry track_y side} {
         lassign $pin net layer rect name
         lassign $rect px0 py0 px1 py1
         if {$name eq "g"} {
+            continue
+        }
+        if {($pass eq "body" && $name ne "b") || ($pass eq "rest" && $name eq "b")} {
             continue
         }
         if {$name eq "b"} {
@@ -232,7 +242,7 @@ proc place::device_stubs {entry track_y side} {
         set x [wire::place $net [expr {$px0 + 0.25}] [expr {$px1 - 0.25}] {} $ymid [dict get $track_y $net]]
         wire::stub $net $layer $x $ymid [dict get $track_y $net]
     }
-    if {$kind ne "res"} {
+    if {$kind ne "res" && $pass ne "body"} {
         set gates [lsort -real -increasing -index 1 [bars $pins]]
         set bar [expr {$side eq "upper" ? [lindex $gates 0] : [lindex $gates end]}]
         lassign $bar gx0 gy0 gx1 gy1
@@ -316,9 +326,11 @@ proc place::group {lower upper x0 y0 options} {
     lappend entries {*}$placed
     set right [expr {max($right, $cursor)}]
 
-    foreach item $entries {
-        lassign $item entry side
-        device_stubs $entry $track_y $side
+    foreach pass {body rest} {
+        foreach item $entries {
+            lassign $item entry side
+            device_stubs $entry $track_y $side $pass
+        }
     }
     foreach {net x} [dict get $options extend] {
         lappend wire::spans($net) $x

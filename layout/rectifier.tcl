@@ -9,9 +9,35 @@ source [file join $root layout wire.tcl]
 source [file join $root layout place.tcl]
 source [file join $root layout floor.tcl]
 
-set top rectifier
-set schematic [file join $root cells $top.spice]
-set gds [file join $root build gds $top.gds]
+# The block is placed from rectifier_ea (cells/rectifier_ea.spice), the
+# top cell with each side's offset controls as their own nets, so that both
+# sides are one cell adiode with a port for each. The block ties those nets to
+# vctl and gnd in the top cell; VARIANT=ea draws rectifier_ea itself, with the
+# nets as pins, into build/study for the ceiling study.
+set variant [expr {[info exists ::env(VARIANT)] ? $::env(VARIANT) : ""}]
+if {$variant eq ""} {
+    set top rectifier
+    set gds [file join $root build gds $top.gds]
+} elseif {$variant eq "ea"} {
+    set top rectifier_ea
+    set gds [file join $root build study $top.gds]
+} else {
+    puts stderr "rectifier: VARIANT must be empty or ea, got $variant"
+    exit 2
+}
+file mkdir [file dirname $gds]
+set schematic [file join [file dirname $gds] rectifier_ea_schematic.spice]
+set handle [open $schematic w]
+foreach part [list [file join $root cells rectifier.spice] [file join $root cells rectifier_ea.spice]] {
+    set source [open $part]
+    puts $handle [read $source]
+    close $source
+}
+close $handle
+
+# each offset control of the top cell, the adiode port it is on and what the
+# block ties it to
+set ties {v_ea_off vctl v_ea_on vctl s_off vctl s_on vctl s_block gnd}
 
 # array parameters from a power device of the schematic: units of at most 36
 # fingers, an even count each
@@ -51,8 +77,67 @@ proc one {devices pattern} {
     return [lindex $found 0]
 }
 
+# the two rows of the cell adiode: the driver with the switches that share its
+# rails, and the comparator with the offset devices and the resistor under its
+# reference (the split the channel router finds room for)
+variable rows {
+    Xdiode1 {driver {XMS1 XMS3 XMB1 XMN5 XMS4} comparator {XMC1 XMC3 XRref XMC4}}
+}
+
+proc side_row {devices diode row} {
+    set found [pick $devices $diode/X$row/*]
+    foreach name [dict get $::rows $diode $row] {
+        lappend found [one $devices $diode/$name]
+    }
+    return $found
+}
+
+# the cell adiode from side 1's devices, placed where side 1 sits; each port
+# is labelled at its track's left end. Returns the group (tracks by side 1's
+# nets) with the cell's bounding box, and the map from side 1's nets to ports.
+proc draw_adiode {devices schematic x0 y0 options} {
+    set ports [spice::ports $schematic adiode]
+    set line [lsearch -inline -index 0 [dict get [spice::subcircuits $schematic] rectifier_ea body] Xdiode1]
+    set nets [lrange $line 1 end-1]
+    if {[llength $nets] != [llength $ports]} {
+        error "rectifier: Xdiode1 has [llength $nets] nets for the [llength $ports] ports of adiode"
+    }
+    kawlay::draw::open_cell adiode
+    wire::reset
+    set group [place::group [side_row $devices Xdiode1 driver] [side_row $devices Xdiode1 comparator] $x0 $y0 $options]
+    set number 0
+    set map {}
+    foreach net $nets port $ports {
+        dict set map $net $port
+        lassign [dict get $group tracks $net] y w
+        lassign [wire::spans $net] xl -
+        set ::label_x($port) $xl
+        wire::rect metal4 [expr {$xl - 0.25}] [expr {$y - $w / 2.0}] [expr {$xl + 0.25}] [expr {$y + $w / 2.0}]
+        magic::label $port c metal4
+        magic::port make [incr number]
+    }
+    magic::select top cell
+    magic::units microns
+    dict set group cell [magic::box values]
+    magic::units internal
+    magic::select clear
+    return [list $group $map]
+}
+
+# an instance of adiode with its bounding box's lower left at (x, y), flipped
+# upside down when flip is 1
+proc place_adiode {x y flip} {
+    magic::box values ${x}um ${y}um ${x}um ${y}um
+    if {$flip} {
+        magic::getcell adiode v
+    } else {
+        magic::getcell adiode
+    }
+    magic::select clear
+}
+
 proc draw {top schematic} {
-    set devices [spice::flatten $schematic $top]
+    set devices [spice::flatten $schematic rectifier_ea]
     set gap $floor::gap
 
     magic::load $top
@@ -73,21 +158,34 @@ proc draw {top schematic} {
 
     # control groups in the strip, from the bottom: diode 1, bias, diode 2
     lassign [dict get $mp1 core] mp_core_x0 - mp_core_x1 mp1_core_y1
-    # the buses between the groups stay clear of the MP gate lines at the arrays' right ends
+    # the MP gate lines cross the strip at the arrays' right ends (line A on
+    # metal3 at gate_lines, line B on metal2 1.7 um right of it); the groups stay
+    # left of them and the buses between the groups run right of them, so that
+    # only the groups' metal4 tracks cross the lines
     set gate_lines [expr {$mp_core_x1 + 1.3}]
-    set bus_vctl [expr {$gate_lines - 7.0}]
-    set bus_vbp [expr {$gate_lines - 5.0}]
-    set bus_gnd [expr {$gate_lines - 3.0}]
+    set group_limit [expr {$gate_lines - 1.0}]
+    set bus_gnd [expr {$gate_lines + 3.7}]
+    set bus_vbp [expr {$gate_lines + 5.7}]
+    set bus_vctl [expr {$gate_lines + 7.7}]
     set control_x0 [expr {$mp_x0 + 4.0}]
     set join_x [expr {$mp_x0 + 2.0}]
 
-    set wide {gnd 2.0 vdc 2.0 gn1 1.5 gn2 1.5}
-    set ctl1 [place::group \
-            [pick $devices Xdiode1/Xdriver/*] [pick $devices Xdiode1/Xcomparator/*] \
-            $control_x0 [expr {$strip_y0 + 1.0}] \
-            [dict create order {gn1 gnd vac1} wide $wide \
-                extend [list gn1 $join_x vac1 $join_x gnd $join_x gnd $bus_gnd vctl $bus_vctl vbp $bus_vbp]]]
+    set wide {gnd 2.0 vdc 2.0 gn1 1.5}
+    # side 1's group as the cell adiode; the tracks of the offset controls reach
+    # the buses, where the block ties them. The devices sit 2.9 um apart, 0.1 um
+    # closer than elsewhere, so that the driver's row stays clear of the MP gate
+    # lines
+    set extend [list gn1 $join_x vac1 $join_x gnd $join_x gnd $bus_gnd vctl $bus_vctl vbp $bus_vbp]
+    foreach {port net} $::ties {
+        lappend extend ${port}1 [expr {$net eq "gnd" ? $bus_gnd : $bus_vctl}]
+    }
+    lassign [draw_adiode $devices $schematic $control_x0 [expr {$strip_y0 + 1.0}] \
+            [dict create order {gn1 gnd vac1} wide $wide extend $extend gap 2.9]] ctl1 ports
+    magic::load $top
+    lassign [dict get $ctl1 cell] cell_x0 cell_y0 cell_x1 cell_y1
+    place_adiode $cell_x0 $cell_y0 0
     lassign [dict get $ctl1 bbox] - - ctl1_x1 ctl1_y1
+    set ctl1_y1 [expr {max($ctl1_y1, $cell_y1)}]
 
     set bias_devices [pick $devices Xbias/*]
     set bias_lower {}
@@ -102,17 +200,53 @@ proc draw {top schematic} {
     set bias [place::group $bias_lower $bias_upper $control_x0 [expr {$ctl1_y1 + 2.0}] \
             [dict create order {gnd vctl vbp} wide $wide extend [list gnd $bus_gnd vctl $bus_vctl vbp $bus_vbp]]]
     lassign [dict get $bias bbox] - - bias_x1 bias_y1
+    # the bias's inner nets by name, at each track's left end: the benches store and restore them with
+    # the bias line, because a bias left to its operating point at a restart starts some tens of mV off
+    # its running value (benches/README.md)
+    foreach {net name} {Xbias/x bias_x Xbias/y bias_y Xbias/z bias_z} {
+        lassign [dict get $bias tracks $net] ty -
+        lassign [wire::spans $net] xl -
+        floor::label $name metal4 [expr {$xl - 0.25}] [expr {$ty - 0.2}] [expr {$xl + 0.25}] [expr {$ty + 0.2}]
+    }
 
-    # diode 2 mirrors diode 1, driver on top, so its lines from MN2 step down
-    set ctl2 [place::group \
-            [pick $devices Xdiode2/Xcomparator/*] [pick $devices Xdiode2/Xdriver/*] \
-            $control_x0 [expr {$bias_y1 + 2.0}] \
-            [dict create order {vac2 gnd gn2} wide $wide \
-                extend [list gn2 $join_x vac2 $join_x gnd $join_x vctl $bus_vctl vbp $bus_vbp]]]
-    lassign [dict get $ctl2 bbox] - - ctl2_x1 ctl2_y1
+    # side 2 is the same cell upside down, driver on top, so that its lines from
+    # MN2 step down; its tracks are side 1's, mirrored and renamed to side 2's nets
+    set ctl2_y0 [expr {$bias_y1 + 2.0}]
+    place_adiode $cell_x0 $ctl2_y0 1
+    set body [dict get [spice::subcircuits $schematic] rectifier_ea body]
+    set side2 {}
+    foreach port [spice::ports $schematic adiode] net [lrange [lsearch -inline -index 0 $body Xdiode2] 1 end-1] {
+        dict set side2 $port $net
+    }
+    set tracks2 {}
+    dict for {net track} [dict get $ctl1 tracks] {
+        lassign $track y w
+        if {[dict exists $ports $net]} {
+            set net [dict get $side2 [dict get $ports $net]]
+        }
+        dict set tracks2 $net [list [expr {$ctl2_y0 + $cell_y1 - $y}] $w]
+    }
+    set ctl2_x1 $ctl1_x1
+    set ctl2_y1 [expr {$ctl2_y0 + $cell_y1 - $cell_y0}]
+    set ctl2 [dict create tracks $tracks2 bbox [list $control_x0 $ctl2_y0 $ctl2_x1 $ctl2_y1]]
+
+    # the block ties each side's offset controls: V_ea and the switch phases to
+    # vctl at the vctl bus, S_block to gnd at the gnd bus
+    if {$top eq "rectifier"} {
+        foreach side {1 2} group [list $ctl1 $ctl2] {
+            foreach {port net} $::ties {
+                set x [expr {$net eq "gnd" ? $bus_gnd : $bus_vctl}]
+                lassign [dict get $group tracks $port$side] ya
+                lassign [dict get $group tracks $net] yb
+                floor::line $x $ya $yb 0.5
+                wire::via3 $x $ya
+                wire::via3 $x $yb
+            }
+        }
+    }
     foreach right [list $ctl1_x1 $bias_x1 $ctl2_x1] {
-        if {$right > $bus_vctl - 1.0} {
-            error "rectifier: a control group reaches x = $right, over the buses at $bus_vctl"
+        if {$right > $group_limit} {
+            error "rectifier: a control group reaches x = $right, over the MP gate lines at $gate_lines"
         }
     }
 
@@ -125,7 +259,7 @@ proc draw {top schematic} {
     lassign [floor::size $mn2_params] - mn2_height
     set mn2 [floor::array $mn2_params 0 [expr {$height - $mn2_height}]]
     lassign [dict get $mn2 bbox] - mn2_y0 - -
-    set width [expr {max($mp_x1, $mp2_x1)}]
+    set width [expr {max($mp_x1, $mp2_x1, $bus_vctl + 2.0)}]
 
     lassign [dict get $mn1 core] mn_core_x0 mn1_core_y0 mn_core_x1 mn1_core_y1
     lassign [dict get $mn2 core] - mn2_core_y0 - mn2_core_y1
@@ -290,6 +424,16 @@ proc draw {top schematic} {
     floor::rect metal4 $bus_vctl [expr {$vy - 0.4}] $width [expr {$vy + 0.4}]
     floor::label vctl metal4 [expr {$width - 0.8}] [expr {$vy - 0.4}] $width [expr {$vy + 0.4}] [incr number]
     floor::label gnd metal5 0 [expr {$mid - 1.0}] 2.0 [expr {$mid + 1.0}] [incr number]
+    if {$top eq "rectifier_ea"} {
+        # each offset control at its track's left end, over the cell's own label
+        foreach side {1 2} group [list $ctl1 $ctl2] {
+            foreach {port net} $::ties {
+                lassign [dict get $group tracks $port$side] y w
+                set xl $::label_x($port)
+                floor::label $port$side metal4 [expr {$xl - 0.25}] [expr {$y - $w / 2.0}] [expr {$xl + 0.25}] [expr {$y + $w / 2.0}] [incr number]
+            }
+        }
+    }
     return [list $width $height]
 }
 

@@ -5,7 +5,8 @@
 # in the environment (Magic takes further arguments as cells to load):
 #   GDS=... STYLE='ngspice(hrhc)' NETS='vac1 gnd' magic -dnull -noconsole -rcfile sky130A.magicrc layout/resistance.tcl
 # CAPS=1 in the environment writes the capacitance of every net as well, for the sign-off netlist;
-# OUT names the netlist written (default rectifier_rc.spice).
+# OUT names the netlist written (default rectifier_rc.spice); TOP names the cell
+# (default rectifier; the ceiling study's variant is rectifier_ea).
 
 foreach name {GDS STYLE NETS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -18,13 +19,14 @@ set style $::env(STYLE)
 set nets $::env(NETS)
 set caps [expr {[info exists ::env(CAPS)] && $::env(CAPS) eq "1"}]
 set out [expr {[info exists ::env(OUT)] && $::env(OUT) ne "" ? $::env(OUT) : "rectifier_rc.spice"}]
+set top [expr {[info exists ::env(TOP)] && $::env(TOP) ne "" ? $::env(TOP) : "rectifier"}]
 
 if {[catch {
     gds read $gds
-    load rectifier
+    load $top
     select top cell
-    flatten rectifier_flat
-    load rectifier_flat
+    flatten ${top}_flat
+    load ${top}_flat
     select top cell
     extract style $style
     extract all
@@ -42,15 +44,15 @@ if {[catch {
     ext2spice lvs
     ext2spice extresist on
     ext2spice cthresh [expr {$caps ? 0 : "infinite"}]
-    ext2spice -o rectifier_flat.spice
+    ext2spice -o ${top}_flat.spice
 
-    set handle [open rectifier_flat.spice]
+    set handle [open ${top}_flat.spice]
     set text [read $handle]
     close $handle
     foreach net $nets {
         set text [regsub -all "(^|\[ \\t\])[string map {. \\.} $net]\\.(\[nt\]\[0-9\]+)" $text "\\1${net}__\\2"]
     }
-    set text [regsub -line {^\.subckt rectifier_flat } $text ".subckt rectifier "]
+    set text [regsub -line "^\\.subckt ${top}_flat " $text ".subckt $top "]
     set handle [open $out w]
     puts -nonewline $handle $text
     close $handle

@@ -11,18 +11,28 @@ import waveforms
 from waveforms import PERIOD, FS, PostError
 
 COLUMNS = ["corner", "vdd", "rl", "amp_v", "phase_deg", "vdc_v", "vac1_v", "vac2_v", "vc1_v", "vc2_v",
-           "il1_a", "il2_a", "vbp_v", "iq_ua", "c2_pf", "cin_pf", "cin_measured_pf", "vdc_mean_v", "drift_mv", "netlist"]
+           "il1_a", "il2_a", "vbp_v", "bias_x_v", "bias_y_v", "bias_z_v", "iq_ua", "c2_pf", "cin_pf", "cin_measured_pf",
+           "vdc_mean_v", "drift_mv", "netlist"]
 NETLISTS = ("schematic", "extracted")
+# the bias's inner nets: the layout labels them bias_x, bias_y and bias_z (layout/rectifier.tcl); in the
+# schematic they are the nets x, y and z of the instance xbias
+BIAS_NODES = {"schematic": {"bias_x_v": "v(xdut.xbias.x)", "bias_y_v": "v(xdut.xbias.y)", "bias_z_v": "v(xdut.xbias.z)"},
+              "extracted": {"bias_x_v": "v(xdut.bias_x)", "bias_y_v": "v(xdut.bias_y)", "bias_z_v": "v(xdut.bias_z)"}}
 
 # a state is kept when the mean VDC of its last ten cycles is this close to the target
 # and this close to the mean of the ten cycles before
 TOLERANCE = 0.001
 SETTLED = 0.0005
+# the block draws 60 uA to 140 uA from vctl in its working bias. Before post/reduce.py joined the two
+# drawn segments of the bias resistor, the extracted bias had other operating points, with the joint
+# near 1e14 V, that drew about 1.85 mA, or about -1.35 mA with the bias line near vdc; a state outside
+# this range is still refused
+IQ_RANGE_UA = (0.0, 1000.0)
 
 VECTORS = ["v(vdc)", "v(s1)", "v(s2)", "v(p1)", "v(p2)", "i(vsl1)", "i(vsl2)", "i(vs1)", "v(xdut.vbp)", "i(vq)"]
 
 
-def state(waves, after, amplitude, phase):
+def state(waves, after, amplitude, phase, netlist="extracted"):
     """The link and block state at the last rising zero crossing of v(vac1, vac2) of the run, with the
     mean VDC over the ten cycles before it and the change of that mean from the ten cycles before those."""
     time = waves["time"]
@@ -50,6 +60,7 @@ def state(waves, after, amplitude, phase):
         "il2_a": value("i(vsl2)"),
         "vbp_v": value("v(xdut.vbp)"),
     }
+    found |= {column: value(name) for column, name in BIAS_NODES[netlist].items()}
     start, stop = at - 10 * PERIOD, at
     cin = waveforms.input_capacitance(time, waves["v(s1)"], waves["v(s2)"], waves["i(vs1)"], start, stop)
     found["iq_ua"] = waveforms.average(time, waves["i(vq)"], start, stop) * 1e6
@@ -64,6 +75,16 @@ def settled(mean, drift, vdd):
     if not all(math.isfinite(value) for value in values):
         raise PostError(f"mean {mean}, drift {drift} or target {vdd} is not a number")
     return abs(values[0] - values[2]) <= TOLERANCE and abs(values[1]) <= SETTLED
+
+
+def working_bias(iq_ua):
+    """Refuses a state whose iq (uA) says the bias is not in its working solution."""
+    low, high = IQ_RANGE_UA
+    if not math.isfinite(float(iq_ua)):
+        raise PostError(f"iq is {iq_ua} uA, not a number")
+    if not low < float(iq_ua) < high:
+        raise PostError(f"iq is {float(iq_ua):.1f} uA, outside {low:g} uA to {high:g} uA: "
+                        "the bias is not in its working solution")
 
 
 def main():
@@ -82,8 +103,10 @@ def main():
     options = parser.parse_args()
 
     try:
-        waves = waveforms.load(options.raw, VECTORS + ["v(amp)"] * (options.amp is None))
-        at, found, cin, mean, drift = state(waves, options.after, options.amp, options.phase)
+        names = VECTORS + list(BIAS_NODES[options.netlist].values()) + ["v(amp)"] * (options.amp is None)
+        waves = waveforms.load(options.raw, names)
+        at, found, cin, mean, drift = state(waves, options.after, options.amp, options.phase, options.netlist)
+        working_bias(found["iq_ua"])
         steady = settled(mean, drift, options.vdd)
     except PostError as error:
         print(f"oppoint: {error}", file=sys.stderr)

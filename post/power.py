@@ -70,14 +70,18 @@ def main():
         print(f"power: {error}", file=sys.stderr)
         return 1
     found["pce_diff_pct"] = abs(options.pce - found["pce_post_pct"])
-
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) and not math.isnan(value) else f"{name} = {value}")
     # a missed VDC is judged by the rows on vdc_error_mv and vdc_drift_mv, so that the run's other
     # figures still stand; a planted fault that moves VDC is then caught or missed by its own row
-    for problem in problems:
-        print(f"power: {problem}", file=sys.stderr)
+    report(found, problems, "power")
     return 0
+
+
+def report(found, problems, who):
+    """Each figure as name = value on stdout, nan as nan, and each problem on stderr."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) and not math.isnan(value) else f"{name} = {value}")
+    for problem in problems:
+        print(f"{who}: {problem}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -274,8 +274,19 @@ def sense_gates(devices, gate_net):
 
 
 def sense_nodes(devices, net, gate_net):
+    """The ends on NET of the devices gated by the sense's gate nets. A reference diode whose source
+    returns to NET through a switch (a comparator whose reference carries an offset resistor, bypassed
+    outside its window) has none; its sense is then the end on NET of each device on the diode's source net."""
     gates = sense_gates(devices, gate_net)
-    return sorted({end for mos in devices if net_of(mos.gate) in gates
+    gated = [mos for mos in devices if net_of(mos.gate) in gates]
+    nodes = {end for mos in gated for end in (mos.drain, mos.source) if net_of(end) == net}
+    if nodes:
+        return sorted(nodes)
+    # Magic may name either end of the diode its source, so the return is the end other than the gate's
+    returns = {({net_of(mos.drain), net_of(mos.source)} - {net_of(mos.gate)}).pop() for mos in gated
+               if net_of(mos.gate) in (net_of(mos.drain), net_of(mos.source))
+               and net_of(mos.drain) != net_of(mos.source)}
+    return sorted({end for mos in devices if {net_of(mos.drain), net_of(mos.source)} & returns
                    for end in (mos.drain, mos.source) if net_of(end) == net})
 
 

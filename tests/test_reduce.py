@@ -246,3 +246,49 @@ def test_written_netlist(monkeypatch, tmp_path):
     assert f"X1 a_1_1 gn1 vdc__t1 gnd {NFET} w=4 l=0.5" in lines
     assert "Rw0 vdc vdc__t1 1" in lines and "Cw0 a_1_1 gnd 1e-15" in lines
     assert "#" not in out.read_text() and lines[-1] == ".ends rectifier"
+
+
+# poly resistors drawn in segments
+
+XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def joined(*lines):
+    return reduce.joined_segments(reduce.parse(deck(*lines)))
+
+
+def test_two_segments_become_one_device():
+    netlist, merges = joined(f"X1 mid x gnd {XHIGH} l=25", f"X2 mid gnd__t3 gnd {XHIGH} l=25",
+                             f"X3 x vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2",
+                             "C1 mid gnd 0.8f", "C2 mid vdc 0.1f")
+    resistors = [device for device in netlist.devices if "res_" in device.model]
+    assert len(resistors) == 1 and resistors[0].parameters["l"] == pytest.approx(50, rel=EXACT)
+    assert sorted(resistors[0].nodes[:2]) == ["gnd__t3", "x"]
+    assert merges == [("X1", "X2", "mid")]
+    # the joint's capacitance goes to the end that is not a wire piece; the one to gnd stays
+    assert sorted((a, b) for a, b, _ in netlist.capacitors) == [("x", "gnd"), ("x", "vdc")]
+
+
+def test_a_chain_of_three_segments_in_either_order():
+    lines = [f"X1 a b gnd {XHIGH} l=10", f"X2 b c gnd {XHIGH} l=20", f"X3 c d gnd {XHIGH} l=30",
+             f"X4 a vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2", f"X5 d vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2"]
+    for order in (lines, lines[::-1]):
+        netlist, merges = joined(*order)
+        resistors = [device for device in netlist.devices if "res_" in device.model]
+        assert len(resistors) == 1 and len(merges) == 2
+        assert resistors[0].parameters["l"] == pytest.approx(60, rel=EXACT)
+        assert sorted(resistors[0].nodes[:2]) == ["a", "d"]
+
+
+@pytest.mark.parametrize("extra, second", [
+    pytest.param(["X3 mid vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2"], f"X2 mid y gnd {XHIGH} l=25", id="device-on-joint"),
+    pytest.param([], f"X2 mid y gnd sky130_fd_pr__res_xhigh_po_1p41 l=25", id="other-width"),
+    pytest.param([], f"X2 mid y gnd {XHIGH} l=25 m=2", id="other-multiplier"),
+    pytest.param(["R1 mid vdc 1"], f"X2 mid y gnd {XHIGH} l=25", id="wire-on-joint"),
+    pytest.param([], f"X2 vdc y gnd {XHIGH} l=25", id="joint-is-a-port"),
+])
+def test_segments_that_meet_more_than_each_other_stay_apart(extra, second):
+    first = f"X1 {'vdc' if 'X2 vdc' in second else 'mid'} x gnd {XHIGH} l=25"
+    netlist, merges = joined(first, second, *extra)
+    assert merges == []
+    assert len([device for device in netlist.devices if "res_" in device.model]) == 2

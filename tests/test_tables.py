@@ -10,7 +10,7 @@ BENCHES = ROOT / "benches"
 sys.path[:0] = [str(BENCHES), str(ROOT / "post")]
 
 from collect_oppoint import CORNERS, SWEEPS
-from oppoint import COLUMNS, NETLISTS, settled
+from oppoint import COLUMNS, NETLISTS, settled, working_bias
 
 
 def rows(path):
@@ -58,16 +58,26 @@ def test_power_bench_names_a_missing_key(tmp_path):
 
 
 def test_every_state_holds_its_bias_line_in_the_working_solution():
-    # the bias's second solution draws about 1.8 mA; a state made in it would restore into it
+    # the extracted bias's spurious operating point drew about 1.85 mA; a state made in it would restore into it
     for row in rows(BENCHES / "oppoint.csv"):
         assert 0.0 < float(row["vbp_v"]) < float(row["vdd"])
-        assert 0.0 < float(row["iq_ua"]) < 1000.0
+        working_bias(row["iq_ua"])
 
 
 def typical_row():
     (row,) = [r for r in rows(BENCHES / "oppoint.csv") if r["corner"] == "tt" and float(r["vdd"]) == 3.0
               and float(r["rl"]) == 500.0]
     return row
+
+
+def test_input_capacitance_agrees_with_the_state_that_measured_it():
+    # collect_oppoint repeats the key until the C2 it was made with agrees within 0.5 pF; --collect keeps the
+    # number it is given, so the table itself must show the agreement
+    cap = rows(BENCHES / "input_cap.csv")[0]
+    row = typical_row()
+    assert (cap["corner"], float(cap["vdd"]), float(cap["rl"])) == ("tt", 3.0, 500.0)
+    assert float(row["cin_pf"]) == pytest.approx(float(cap["cin_pf"]), abs=1e-3)
+    assert abs(float(row["cin_measured_pf"]) - float(cap["cin_pf"])) < 0.5
 
 
 def power_bench(tmp_path, row):

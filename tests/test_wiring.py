@@ -243,6 +243,30 @@ def test_sense_by_reference_of_a_side():
     assert two["kelvin2"] == pytest.approx(0.0, abs=1e-12)
 
 
+@pytest.mark.parametrize("tap, expected", [("gnd__s2", 0.5), ("gnd__s4", 0.0)])
+@pytest.mark.parametrize("diode", ["a_1_1# a_1_1# a_3_3#", "a_3_3# a_1_1# a_1_1#"])
+def test_sense_by_reference_through_its_switch(tap, expected, diode):
+    # the reference diode returns to gnd through a node a_3_3# and a switch; its sense is the switch's
+    # end, whichever end of the diode Magic lists as its source
+    text = deck(
+        *strap("gnd", 4, 0.25, 1, 0),
+        nmos("X1", "vac1", "gnd__contact"),
+        f"X2 {diode} gnd {NFET} w=4 l=0.5",
+        f"X3 a_5_5# a_1_1# vac1 gnd {NFET} w=4 l=0.5",
+        f"X4 a_3_3# a_7_7# {tap} gnd {NFET} w=8 l=0.5",
+    )
+    found = figures(text, ["gnd"], senses=["kelvin1:gnd:@vac1:gnd_nfet_vac1"])
+    assert found["kelvin1"] == pytest.approx(expected, rel=EXACT, abs=1e-12)
+
+
+def test_sense_by_reference_whose_return_misses_the_net_fails():
+    text = deck("R1 gnd gnd__a 1", nmos("X1", "vac1", "gnd__a"),
+                f"X2 a_1_1# a_1_1# a_3_3# gnd {NFET} w=4 l=0.5", f"X3 a_5_5# a_1_1# vac1 gnd {NFET} w=4 l=0.5",
+                f"X4 a_3_3# a_7_7# a_8_8# gnd {NFET} w=8 l=0.5")
+    with pytest.raises(WiringError, match="no device gated"):
+        figures(text, ["gnd"], senses=["kelvin1:gnd:@vac1:gnd_nfet_vac1"])
+
+
 def test_sense_by_reference_needs_a_diode():
     text = deck("R1 gnd gnd__a 1", nmos("X1", "vac1", "gnd__a"),
                 f"X2 a_5_5# a_1_1# vac1 gnd {NFET} w=4 l=0.5", f"X3 a_1_1# a_9_9# gnd gnd {NFET} w=4 l=0.5")

@@ -4,7 +4,7 @@
 
 * comparator and gate driver of one side, with the S_block pull-down on the comparator output
 .subckt adiode_block vac gn out block inject vbp vdc vctl gnd
-Xcomparator vac out vbp inject inject_on vctl gnd comparator
+Xcomparator vac out vbp inject inject_on gnd vctl gnd comparator
 Xdriver out gn vdc gnd gate_driver
 XMB out block gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1
 .ends adiode_block

@@ -13,9 +13,9 @@ Two commands do everything on a fresh machine, from the repository's root. Both 
 
 CI runs `bash .ci/run`, which is `make test` followed by the list of open items.
 
-`make oppoint` renews the stored starting states of the benches (see `benches/README.md`). It has to be rerun after any change that moves the block's operating point, and takes about 40 minutes on six cores.
+`make oppoint` renews the stored starting states of the benches (see `benches/README.md`). It has to be rerun after any change that moves the block's operating point, and took about an hour on seven cores for the present block, restarting from the states of the block before it. `make ceiling` runs the ceiling study of the active diode (`study/ceiling/README.md`), outside CI.
 
-The sizing of the block and its simulated figures are in `doc/sizing.md`, its layout with the wiring resistance, gate delay and current density in `doc/layout.md`, the timing logic and the sampling paths in `doc/timing.md`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`. The rectifier is signed off on its own extraction with wire resistance on the power, gate and sense nets, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS (Magic, then `post/reduce.py`). `make wiring` extracts the power nets at the high-resistance corner and prints the resistance from each pin to the devices on it.
+The sizing of the block and its simulated figures are in `doc/sizing.md`, its layout with the wiring resistance, gate delay and current density in `doc/layout.md`, the timing logic and the sampling paths in `doc/timing.md`, the active diode, its offset devices and the ceiling study in `doc/loops.md`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`. The rectifier is signed off on its own extraction with wire resistance on the power, gate and sense nets, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS (Magic, then `post/reduce.py`). `make wiring` extracts the power nets at the high-resistance corner and prints the resistance from each pin to the devices on it.
 
 ## Tools
 
@@ -31,7 +31,7 @@ The machine needs Magic 8.3 with the sky130A technology (`$PDK_ROOT`), ngspice, 
 | `layout/` | Magic Tcl scripts that draw each signed-off cell from Kawlay cells |
 | `benches/` | command benches run by `signoff`, and the stored starting states |
 | `post/` | Python post steps that read the benches' raw files |
-| `study/` | design studies (sizing, restore cross-check, the one-shot loop study) |
+| `study/` | design studies (sizing, restore cross-check, the one-shot loop study, the active diode's edge probes and ceiling study) |
 | `signoff/` | sign-off configurations, the locked specification and the open items |
 | `tests/` | pytest cases, their inputs, and the planted faults |
 | `doc/` | sizing, layout and timing reports and the design review table |

@@ -52,7 +52,7 @@ MP2 reads as MP1 within 0.001 ohm. The limit is 0.1 ohm of metal and vias from e
 
 Most of the gnd figure is the gnd block. Magic gives 0.076 ohm from the gnd pin, at the middle of the left edge, to MN1's source plate about 110 um below, because the strip between the arrays is 175 um high. The drain path of MN runs 50 um along its fingers on metal3 and metal4 to the junction with MP.
 
-The Kelvin figure is the voltage between the comparator's reference source and the mean of its MN's source terminals, per ampere of MN current (`kelvin1`, `kelvin2` of `make wiring`). It is 0.181 ohm on both sides against 0.02 ohm, and it holds the MN source contacts and diffusion (about 0.11 ohm) as well as the metal1, via1 and bus between them and the tap. Note that at the current zero, where the comparator acts, no other current flows in that path, so its error there comes only from the control and gate-drive currents of the group.
+The Kelvin figure is the voltage between the comparator's reference source and the mean of its MN's source terminals, per ampere of MN current (`kelvin1`, `kelvin2` of `make wiring`). Since the active diode gained its offset devices, the reference diode returns to gnd through the node ref, which MB1 shorts to gnd outside the on window and the reference resistor joins to gnd inside it; the tap is then the gnd end of MB1, the path of the reference current outside the window (`post/wiring.py`, `sense_nodes`). It is 0.181 ohm on both sides against 0.02 ohm, and it holds the MN source contacts and diffusion (about 0.11 ohm) as well as the metal1, via1 and bus between them and the tap. Note that at the current zero, where the comparator acts, no other current flows in that path, so its error there comes only from the control and gate-drive currents of the group.
 
 ## Sign-off netlist with wire resistance
 
@@ -69,6 +69,8 @@ Magic first extracts the block flat at the typical style `ngspice()` (`layout/re
 | time on one core | 57 s | 16 s |
 
 Each resistive net is reduced to its label node and its device terminals by a Schur complement of its conductance matrix, with one sparse factorisation of the eliminated nodes and one solve for each kept node. The fingers of each array are then merged into segments, each one device with m fingers. A finger's figure is the resistance from the label node to its drain plus that to its source with the whole array drawing current, and fingers join a segment while that figure is at most twice the first finger's (`--tolerance 1`). The terminal nodes of a segment become one node, whose impedance to the rest of the net is the mean over its fingers weighted by width. A current that the fingers share in proportion to their width therefore sees the same resistance as in the full network. A coupling under 0.1 % of the strongest path at both of its ends is dropped (`--sparsify 1e-3`). Averaging over a segment can leave a coupling of the wrong sign, which is dropped as well. The largest is 1.6 % of its path, on gnd where the driver fingers merge. The pieces of a net keep the names `NET__*`, so probes and `.ic` reach the label node `NET`.
+
+Before that, poly resistor segments that meet only each other at a metal joint are joined into one device of the summed length, as LVS joins them: the bias's 50 um resistor is drawn as two 25 um segments. The kit's voltage coefficient for res_xhigh_po turns a segment's resistance negative at a few hundred volts across it, so a joint that touches nothing else has operating points near 1e14 V. On the two-segment netlist an operating point of the block alone at tt, with vac held at 2.77 V and vdc at 3.23 V, found one from a bias line of 3.0 V, with the line at 0.13 V and 1.85 mA into vctl, and the power bench's operating point from the stored state at tt, 3.3 V and 500 ohm found it too (iq 2042 uA, VDC 170 mV low). On the joined netlist the same operating points find the working bias (31 uA, and iq 89 uA in the power run). The joint carried 0.9 fF, which goes to the device end of the joined resistor.
 
 Magic writes the capacitance of each resistive net twice, once lumped at its label node, as an extraction without resistance does, and once spread over the nodes of its resistor network from the area of each piece without shielding (2.90 pF on vac1, whose capacitance to the substrate is 0.62 pF). The reduction keeps the lumped values only, 10.0 pF in all, close to the 9.3 pF of signoff's own extraction.
 

@@ -1,6 +1,8 @@
 # Sizing of the uncompensated rectifier
 
-The schematic is `cells/rectifier.spice`. It holds the power stage, one bias cell and two active diodes, each made of a comparator and a gate driver. The compensation loops, one-shot and sampling are not in it yet, so the comparator's offset ports are left open and the figures below include the full comparator and driver delay.
+The schematic is `cells/rectifier.spice`. It holds the power stage, one bias cell and two active diodes, each made of a comparator, its offset devices and a gate driver. The compensation loops, one-shot and sampling are not placed in the block yet, so each side's offset devices are held off (V_ea at vctl, both switches open, S_block low) and the block's figures include the full comparator and driver delay. The active diode's design and its offset arithmetic are in `doc/loops.md`.
+
+The results under "Uncompensated block" and "Power device sizing" were run on the first active diode, whose driver was skewed toward the falling gate edge and whose comparator had no offset devices or reference resistor; they have not been rerun on the reworked one.
 
 ## Cells
 
@@ -8,8 +10,8 @@ The schematic is `cells/rectifier.spice`. It holds the power stage, one bias cel
 |---|---|
 | rectifier | vac1 vac2 vdc vctl gnd |
 | power_stage | vac1 vac2 vdc gn1 gn2 gnd |
-| adiode | vac gn vbp vdc vctl gnd |
-| comparator | vac out vbp inject_off inject_on vctl gnd |
+| adiode | vac gn vbp vdc vctl gnd v_ea_off v_ea_on s_off s_on s_block |
+| comparator | vac out vbp inject_off inject_on ref vctl gnd |
 | gate_driver | in gn vdc gnd |
 | bias | vbp vctl gnd |
 
@@ -33,7 +35,7 @@ Current into inject_off raises the input node and turns the comparator off befor
 | device | drain | gate | source | W (um) | L (um) | m |
 |---|---|---|---|---|---|---|
 | MP1 | inject_on | vbp | vctl | 2 | 2 | 3 |
-| MN1 | inject_on | inject_on | gnd | 4 | 0.5 | 1 |
+| MN1 | inject_on | inject_on | ref | 4 | 0.5 | 1 |
 | MP2 | inject_off | vbp | vctl | 2 | 2 | 3 |
 | MN2 | inject_off | inject_on | vac | 4 | 0.5 | 1 |
 | MN3 | mirror | inject_on | vac | 4 | 0.5 | 1 |
@@ -45,16 +47,35 @@ Each load carries 9.0 uA at tt and 3.3 V.
 
 ### Gate driver
 
-Four inverters on vdc. Stages 3 and 4 are skewed toward the falling gate edge, which sets the off-delay.
+Four inverters on vdc, skewed toward the rising gate edge (the on edge): each device that drives gn upward (the NMOS of stages 1 and 3, the PMOS of stages 2 and 4) is the wider. The first driver was skewed the other way (3/1, 6/6, 40/10 and 120/100 um of PMOS/NMOS) and rose in 2.82 ns at ss_hot and 1.8 V (`python3 study/adiode/edges.py driver`, `doc/loops.md`); this one rises in 1.75 ns and falls in 2.95 ns there (1.84 ns before). The fall is left to the off-offset, which moves its edge by about 1 ns per microampere.
 
 | stage | PMOS W x m (um) | NMOS W x m (um) |
 |---|---|---|
-| 1 | 3 x 1 | 1 x 1 |
-| 2 | 6 x 1 | 6 x 1 |
-| 3 | 10 x 4 | 10 x 1 |
-| 4 | 20 x 6 | 20 x 5 |
+| 1 | 2 x 1 | 2 x 1 |
+| 2 | 10 x 1 | 4 x 1 |
+| 3 | 10 x 2 | 10 x 4 |
+| 4 | 20 x 7 | 20 x 4 |
 
-Every driver device has L = 0.5 um.
+Every driver device has L = 0.5 um. Every device of the active diode carries the junction areas and perimeters that the kit's symbols give a single finger (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)), so that a schematic run holds the junctions that the extraction finds.
+
+### Offset devices
+
+| device | drain | gate | source | W (um) | L (um) | m |
+|---|---|---|---|---|---|---|
+| MC1 | c1 | v_ea_off | vctl | 8 | 1 | 1 |
+| MS1 | inject_off | s_off | c1 | 4 | 0.5 | 1 |
+| MC3 | c3 | v_ea_on | vctl | 8 | 1 | 2 |
+| MS3 | ref | s_on | c3 | 4 | 0.5 | 1 |
+| MC4 | c4 | v_ea_on | vctl | 2 | 0.5 | 1 |
+| MS4 | inject_on | s_on | c4 | 4 | 0.5 | 1 |
+| MB1 | ref | s_on | gnd | 8 | 0.5 | 1 |
+| MN5 | out | s_block | gnd | 2 | 0.5 | 1 |
+
+| element | nodes | size |
+|---|---|---|
+| Rref | ref, gnd | res_xhigh_po_0p35, L = 1.5 um, about 10.8 kohm at tt |
+
+The plan names four offset devices, Mc1 to Mc4. Current into the comparator's mirror node hardly moves the off edge (`python3 study/adiode/edges.py inject`: 10 uA while the gate is high moved it by +0.06 ns at ss_hot and 1.8 V and by -0.13 ns at tt and 3.0 V, against -7.9 ns and -5.4 ns for 10 uA into inject_off), and the plan's section "Active diode" records that current sunk from it did not move the on edge either. So the off edge has one offset device, and the on edge two: MC3 into ref, which sets the offset through Rref, and MC4, about half of MC3's current with V_ea at 0 V at 1.8 V and as much as MC3 near threshold, into the common gate itself, which the reference branch's 9 uA alone charges too slowly to follow ref (`doc/loops.md`). MB1 is the bypass switch of Rref. The window switches are 4 um wide because a 1 um switch, its source on the current device's drain, set the branch's current at 1.8 V to a quarter of what the current device alone gives (`python3 study/adiode/branches.py`, `doc/loops.md`).
 
 ### Bias
 

@@ -4,7 +4,7 @@ This study runs the timing logic of `rtl/` inside ngspice around the transistor-
 
 ## Circuit
 
-`rectifier_logic.spice` builds each side from the cell's `comparator` and `gate_driver` and adds an NMOS (nfet_g5v0d10v5, 4 um / 0.5 um) from the comparator output to gnd, whose gate is S_block at the level of vctl. Without the one-shot that gate is held at 0 V, as the planned fault oneshot_removed_pulses does to the block. V_GN reaches the logic through an adc_bridge at vdc/2, and the comparator output through one at vctl/2. The logic's outputs return through dac_bridges.
+`rectifier_logic.spice` builds each side from the cell's `comparator` (its reference diode's source, ref, on gnd, as MB1 holds it outside the on window) and `gate_driver` and adds an NMOS (nfet_g5v0d10v5, 4 um / 0.5 um) from the comparator output to gnd, whose gate is S_block at the level of vctl. Without the one-shot that gate is held at 0 V, as the planned fault oneshot_removed_pulses does to the block. V_GN reaches the logic through an adc_bridge at vdc/2, and the comparator output through one at vctl/2. The logic's outputs return through dac_bridges.
 
 The off-offset current of each side is a current source into the comparator's inject_off node, switched in while S_off_sample is high as the PMOS switch on S_off does. It stands for Mc1 and Mc2 with V_ea_off too low. When it is large enough, MN turns off while the drain current still flows, the body diode takes the current, and the comparator trips back once the current source is switched out.
 
@@ -17,6 +17,8 @@ The logic is built by Verilator and run through d_cosim. Verilator 5 with `--tim
 The driver builds the library into the run folder (about 20 s, only when a Verilog source is newer), writes a header with `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`, and runs the deck of `link::deck` twice, without and with S_block connected. Both runs start from the stored state of `benches/oppoint.csv` at tt, 3.0 V and 500 ohm. That state was made on the extracted block, and the schematic has no row, so it serves only as a near-steady start. Over the last ten cycles the schematic runs at 3.26 V to 3.27 V instead of 3.0 V. `pulses.py` counts the rising vdc/2 crossings of gn1 and gn2 in each of the last ten cycles with `pulses` of `post/waveforms.py`, and the driver prints `pulses_max_without` and `pulses_max_with`, each the count furthest from one (`worst_pulses`).
 
 ## Results
+
+The figures below were run on the first active diode, before its driver was skewed toward the rising gate edge and before the comparator's reference gained its resistor; they have not been rerun on the reworked one.
 
 With the default 60 cycles and 30 uA the driver took 117 s, running one simulation at a time (53 s without S_block, 61 s with it). The other currents were run with `-ioff`, at 46 s to 76 s a run. Every one of cycles 51 to 60 gave the count below on both gates.
 
