@@ -142,6 +142,10 @@ proc run {name state freeze cycles sources {controls logic}} {
     set probes {v(vdc) v(vac1) v(vac2) i(vs1) i(vs2) i(vq) v(xdut.gn1) v(xdut.gn2) v(amp)
         v(s1) v(s2) v(p1) v(p2) i(vsl1) i(vsl2) v(xdut.vbp)
         v(ea_off1) v(ea_on1) v(ea_off2) v(ea_on2) v(s_on1) v(s_on2)}
+    # the bias's inner nets, which post/oppoint.py stores with the state the later runs restart from
+    foreach {column node} [link::bias_nodes] {
+        lappend probes v($node)
+    }
     if {[string match *ho1* $sources]} {
         lappend probes v(hob1) v(hnb1) v(hob2) v(hnb2)
     }

@@ -191,45 +191,49 @@ Still open: with C2 tuned to the working block, a start from rest or from the fi
 
 ## Ceiling study
 
-`make ceiling` (`study/ceiling/README.md`): the extracted variant with each side's V_ea forced, S_off, S_block and S_on_sample from the schematic logic on its own supply and S_on from the on window, the primary regulated to the row's VDC. Ideal sampled loops find the loops' settling points (vac at 0 V as the gate falls, and 0.2 ns after the gate rises), and a step of 30 mV either way on the on voltages the V_ea of highest PCE. The table is `study/ceiling/ceiling.md`, made on the sizes above by `make ceiling JOBS=4` from the states in `benches/oppoint.csv` as the checkout holds them (the 16 settled states of this block, and for ss_hot at 3.0 V and 3.3 V and tt at 1.8 V on 2 kohm the unsettled seeds), the points at ff_cold rerun one by one with `signoff sim study/ceiling/ceiling.toml ceiling --corner ff_cold --at vdd=V --at rl=500` after the deck learned to retry an operating point that fell back to a transient one, and `python3 study/ceiling/run.py --collect`.
+`make ceiling` (`study/ceiling/README.md`): the extracted variant with each side's V_ea forced, S_off, S_block and S_on_sample from the schematic logic on its own supply and S_on from the on window, the primary regulated to the row's VDC. Ideal sampled loops find the loops' settling points (vac at 0 V as the gate falls, and 0.2 ns after the gate rises), and a step of 30 mV either way on the on voltages the V_ea of highest PCE. The table is `study/ceiling/ceiling.md`, made on the sizes above by `make ceiling JOBS=4` from the 21 settled states of `benches/oppoint.csv` as committed with this section, each run restored with the bias's inner nets held.
 
-V_ea is given as vdc less V_ea, the source-gate voltage of the offset devices (V). off-delay and on-delay are signed, positive late; reverse is the reverse current; offsets is iq less the block's iq at the same point without offsets (its row in benches/oppoint.csv; for ss_hot at 3.0 V and 3.3 V that row is an unsettled seed), both sides together. A point marked unsettled missed the VDC or single-pulse rule of study/ceiling/post.py; "none" is an edge the power post step did not find.
+V_ea is given as vdc less V_ea, the source-gate voltage of the offset devices (V). off-delay and on-delay are signed, positive late; reverse is the reverse current; offsets is iq less the block's iq at the same point without offsets (its row in benches/oppoint.csv), both sides together. A point marked unsettled missed the VDC or single-pulse rule of study/ceiling/post.py; "none" is an edge the power post step did not find.
 
 | point | V_ea at | V_ea_off 1 | V_ea_off 2 | V_ea_on 1 | V_ea_on 2 | off-delay (ns) | on-delay (ns) | PCE (%) | VCR | reverse (mA) | iq (uA) | offsets (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 500 ohm | loops' settling point | 1.798 | 1.798 | 1.799 | 1.799 | +2.13 | +2.61 | 84.8 | 0.884 | 8.2 | 88 | 13 |
-| tt, 1.8 V, 500 ohm | best PCE | 1.798 | 1.798 | 1.799 | 1.799 | +2.13 | +2.61 | 84.8 | 0.884 | 8.2 | 88 | 13 |
-| tt, 3 V, 500 ohm | loops' settling point (unsettled) | 1.387 | 1.388 | 1.360 | 1.359 | +0.42 | none | 90.0 | 0.951 | 5.8 | 104 | 18 |
-| tt, 3 V, 500 ohm | best PCE | 1.387 | 1.388 | 1.330 | 1.329 | +0.49 | +0.13 | 89.9 | 0.951 | 6.2 | 103 | 17 |
+| tt, 1.8 V, 500 ohm | best PCE | 1.798 | 1.798 | 1.803 | 1.803 | +2.13 | +2.61 | 84.8 | 0.884 | 8.2 | 88 | 13 |
+| tt, 3 V, 500 ohm | loops' settling point (unsettled) | 1.387 | 1.388 | 1.360 | 1.359 | +0.42 | none | 90.0 | 0.951 | 5.8 | 104 | 19 |
+| tt, 3 V, 500 ohm | best PCE | 1.387 | 1.388 | 1.330 | 1.329 | +0.49 | +0.13 | 89.9 | 0.951 | 6.3 | 103 | 17 |
 | tt, 3.3 V, 500 ohm | loops' settling point (unsettled) | 1.385 | 1.385 | 1.356 | 1.355 | +0.43 | none | 90.1 | 0.954 | 6.7 | 111 | 22 |
-| tt, 3.3 V, 500 ohm | best PCE | 1.385 | 1.385 | 1.326 | 1.325 | +0.48 | +0.15 | 90.0 | 0.953 | 7.1 | 109 | 19 |
+| tt, 3.3 V, 500 ohm | best PCE | 1.385 | 1.385 | 1.326 | 1.325 | +0.48 | +0.15 | 90.1 | 0.953 | 7.1 | 109 | 19 |
 | ss_hot, 1.8 V, 500 ohm | failed: no run is settled |  |  |  |  |  |  |  |  |  |  |  |
-| ss_hot, 3 V, 500 ohm | loops' settling point | 1.373 | 1.375 | 1.383 | 1.380 | +0.38 | -0.21 | 89.0 | 0.940 | 5.1 | 106 | 24 |
-| ss_hot, 3 V, 500 ohm | best PCE | 1.373 | 1.375 | 1.353 | 1.350 | +0.44 | -0.04 | 89.0 | 0.940 | 5.3 | 105 | 22 |
-| ss_hot, 3.3 V, 500 ohm | loops' settling point | 1.365 | 1.367 | 1.355 | 1.353 | +0.39 | -0.21 | 89.2 | 0.943 | 5.9 | 111 | 23 |
-| ss_hot, 3.3 V, 500 ohm | best PCE | 1.365 | 1.367 | 1.355 | 1.353 | +0.39 | -0.21 | 89.2 | 0.943 | 5.9 | 111 | 23 |
-| ff_cold, 1.8 V, 500 ohm | failed: the operating point of loops did not converge either way, so the stored state was not restored |  |  |  |  |  |  |  |  |  |  |  |
-| ff_cold, 3 V, 500 ohm | failed: side 2 gave 20 on-delays in 10 cycles |  |  |  |  |  |  |  |  |  |  |  |
-| ff_cold, 3.3 V, 500 ohm | failed: ngspice on loops.cir: doAnalyses: TRAN:  Timestep too small; time = 9.02628e-06, timestep = 1.25e-22: trouble with node "bg1#branch" |  |  |  |  |  |  |  |  |  |  |  |
+| ss_hot, 3 V, 500 ohm | loops' settling point | 1.373 | 1.375 | 1.382 | 1.381 | +0.38 | -0.21 | 89.0 | 0.940 | 5.1 | 106 | 22 |
+| ss_hot, 3 V, 500 ohm | best PCE | 1.373 | 1.375 | 1.352 | 1.351 | +0.44 | -0.04 | 89.0 | 0.940 | 5.3 | 105 | 21 |
+| ss_hot, 3.3 V, 500 ohm | loops' settling point | 1.365 | 1.367 | 1.355 | 1.353 | +0.40 | -0.21 | 89.2 | 0.943 | 5.9 | 111 | 25 |
+| ss_hot, 3.3 V, 500 ohm | best PCE | 1.365 | 1.367 | 1.355 | 1.353 | +0.40 | -0.21 | 89.2 | 0.943 | 5.9 | 111 | 25 |
+| ff_cold, 1.8 V, 500 ohm | loops' settling point | 1.752 | 1.755 | 1.794 | 1.794 | +0.41 | +1.67 | 87.4 | 0.921 | 2.7 | 94 | 15 |
+| ff_cold, 1.8 V, 500 ohm | best PCE | 1.753 | 1.756 | 1.804 | 1.804 | +0.36 | +1.64 | 87.4 | 0.922 | 4.3 | 94 | 15 |
+| ff_cold, 3 V, 500 ohm | loops' settling point | 1.392 | 1.391 | 1.358 | 1.358 | +0.46 | -0.20 | 90.4 | 0.959 | 6.6 | 109 | 19 |
+| ff_cold, 3 V, 500 ohm | best PCE | 1.392 | 1.391 | 1.358 | 1.358 | +0.46 | -0.20 | 90.4 | 0.959 | 6.6 | 109 | 19 |
+| ff_cold, 3.3 V, 500 ohm | loops' settling point | 1.390 | 1.389 | 1.361 | 1.361 | +0.47 | -0.20 | 90.5 | 0.961 | 7.6 | 116 | 21 |
+| ff_cold, 3.3 V, 500 ohm | best PCE | 1.390 | 1.390 | 1.361 | 1.361 | +0.47 | -0.20 | 90.5 | 0.961 | 7.5 | 116 | 21 |
 | tt, 1.8 V, 2000 ohm | failed: no run is settled |  |  |  |  |  |  |  |  |  |  |  |
 
-Two points gave no settled run; their figures at the loops' settling point (220 cycles, `build/ceiling/*/spec/ceiling/*/ceiling_rows.csv`) are:
+Two points gave no settled run. Their figures at the loops' settling point (220 cycles, `build/ceiling/*/spec/ceiling/*/ceiling_rows.csv`) are:
 
 | point | V_ea_off, V_ea_on (V) | off-delay (ns) | on-delay (ns) | PCE (%) | VCR | reverse (mA) | VDC error (mV) |
 |---|---|---|---|---|---|---|---|
-| ss_hot, 1.8 V, 500 ohm | 1.868, 1.871 (0 V of V_ea) | +2.91 | +3.01 | 82.4 | 0.865 | 11.2 | 71 |
-| tt, 1.8 V, 2000 ohm | 1.880, 1.859 (0 V of V_ea) | +2.08 | +0.42 | 73.4 | 0.961 | 8.1 | 117 |
+| ss_hot, 1.8 V, 500 ohm | 1.869, 1.871 (0 V of V_ea) | +2.90 | +3.00 | 82.4 | 0.865 | 11.2 | 71 |
+| tt, 1.8 V, 2000 ohm | 1.882, 1.860 (0 V of V_ea) | +2.10 | +0.45 | 73.5 | 0.961 | 8.2 | 114 |
+
+Their runs at fixed V_ea from there missed the row's VDC by 12.7 mV (ss_hot) and 25.1 mV (tt, 2 kohm), with VDC moving 9.2 mV and 18.0 mV over the measured cycles: at both, V_ea is at 0 V and the amplitude regulation of the deck does not bring VDC onto the row in 40 cycles.
 
 Against the targets, at the loops' settling points:
 
 | target | 3.0 V and 3.3 V | 1.8 V |
 |---|---|---|
-| VCR at least 0.89 at 500 ohm | met at tt and ss_hot: 0.940 to 0.954 | missed: 0.884 at tt, 0.865 at ss_hot (unsettled) |
-| PCE at least 84 % at 3.0 V | met: 89.0 % (ss_hot), 90.0 % (tt) | |
-| off-delay within 0.5 ns | met: +0.38 ns to +0.43 ns | missed: +2.13 ns (tt), +2.91 ns (ss_hot), V_ea_off at 0 V |
-| on-delay within 0.5 ns | met at ss_hot (-0.21 ns); at tt the settling run found no on edge, and 30 mV lower read +0.13 ns and +0.15 ns | missed: +2.61 ns (tt), +3.01 ns (ss_hot), V_ea_on at 0 V |
-| reverse current at most 5 mA | missed: 5.1 mA to 6.7 mA | missed: 8.2 mA (tt), 11.2 mA (ss_hot) |
-| offset current at most 10 uA per side | met at tt and 3.0 V (18 uA for both sides); missed at tt and 3.3 V (22 uA); 23 uA and 24 uA at ss_hot against unsettled seeds | met at tt (13 uA for both sides) |
+| VCR at least 0.89 at 500 ohm | met at every corner: 0.940 to 0.961 | met at ff_cold (0.921); missed at tt (0.884) and ss_hot (0.865, unsettled) |
+| PCE at least 84 % at 3.0 V | met: 89.0 % (ss_hot), 90.0 % (tt), 90.4 % (ff_cold) | |
+| off-delay within 0.5 ns | met: +0.38 ns to +0.47 ns | met at ff_cold (+0.41 ns); missed at tt (+2.13 ns) and ss_hot (+2.90 ns, unsettled), V_ea_off at 0 V |
+| on-delay within 0.5 ns | met at ss_hot and ff_cold (-0.21 ns to -0.20 ns); at tt the settling run found no on edge, and 30 mV lower read +0.13 ns and +0.15 ns | missed: +2.61 ns (tt), +1.67 ns (ff_cold), +3.00 ns (ss_hot, unsettled), V_ea_on at 0 V at tt and ss_hot |
+| reverse current at most 5 mA | missed: 5.1 mA to 7.6 mA | met at ff_cold (2.7 mA); missed at tt (8.2 mA) and ss_hot (11.2 mA) |
+| offset current at most 10 uA per side | met at tt and ff_cold at 3.0 V (19 uA for both sides); missed at 3.3 V (21 uA to 25 uA) and at ss_hot and 3.0 V (22 uA) | met at tt (13 uA) and ff_cold (15 uA) |
 
-At 1.8 V both loops still run their offset devices to V_ea = 0 V. The wider switches took the residual delays at tt from +4.06 ns and +3.47 ns to +2.13 ns and +2.61 ns and VCR from 0.852 to 0.884. What is left is the extracted cell's own delay: the comparator, whose output carries 41 fF of wire and whose injection nodes 31 fF to 50 fF (`node_caps.py`, `hand.py`), and the driver's rising edge (1.75 ns at ss_hot and 1.8 V in the schematic probe). At 3.0 V and 3.3 V the off loop settles with about +0.4 ns of late turn-off, which sets the reverse current over 5 mA. The ff_cold points gave no rows in the table: at 1.8 V the operating point of the restored state failed with and without the link's `noopiter` option; at 3.0 V the settling run read off-delay +0.46 ns, PCE 90.4 %, VCR 0.959, reverse current 6.5 mA and 0 V of VDC error (`python3 study/ceiling/post.py` on its `loops.raw`, cycles 211 to 220), but counted 11 and 16 on-delays in 10 cycles, so the post step took it as unsettled, and its steps did not finish within the session; at 3.3 V ngspice stopped on a too-small time step at the gate copy of side 1 (`bg1`). tt at 1.8 V on 2 kohm did not settle (VDC 117 mV off at its settling point).
-
+At tt and ss_hot and 1.8 V both loops run their offset devices to V_ea = 0 V. What is left is the extracted cell's own delay: the comparator, whose output carries 41 fF of wire and whose injection nodes 31 fF to 50 fF (`node_caps.py`, `hand.py`), and the driver's rising edge (1.75 ns at ss_hot and 1.8 V in the schematic probe). At ff_cold and 1.8 V the off loop settles and the on loop stops at 1.67 ns. At 3.0 V and 3.3 V the off loop settles with +0.4 ns to +0.5 ns of late turn-off, which sets the reverse current over 5 mA. Against the last session's run on unsettled states for three points, ff_cold now gives figures at every VDC (the stored states hold the bias's inner nets, and the joined bias resistor removed the operating points near 1e14 V), and the rows that were there before read within 0.01 in VCR and 0.05 ns in delay.

@@ -4,13 +4,21 @@ V_ea is given as vdc less V_ea, the source-gate voltage of the offset devices (V
 
 | point | V_ea at | V_ea_off 1 | V_ea_off 2 | V_ea_on 1 | V_ea_on 2 | off-delay (ns) | on-delay (ns) | PCE (%) | VCR | reverse (mA) | iq (uA) | offsets (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| tt, 3 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| tt, 3.3 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| ss_hot, 1.8 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| ss_hot, 3 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| ss_hot, 3.3 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| ff_cold, 1.8 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| ff_cold, 3 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| ff_cold, 3.3 V, 500 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
-| tt, 1.8 V, 2000 ohm | failed: ngspice on loops.cir: Error: Transient op failed, timestep too small |  |  |  |  |  |  |  |  |  |  |  |
+| tt, 1.8 V, 500 ohm | loops' settling point | 1.798 | 1.798 | 1.799 | 1.799 | +2.13 | +2.61 | 84.8 | 0.884 | 8.2 | 88 | 13 |
+| tt, 1.8 V, 500 ohm | best PCE | 1.798 | 1.798 | 1.803 | 1.803 | +2.13 | +2.61 | 84.8 | 0.884 | 8.2 | 88 | 13 |
+| tt, 3 V, 500 ohm | loops' settling point (unsettled) | 1.387 | 1.388 | 1.360 | 1.359 | +0.42 | none | 90.0 | 0.951 | 5.8 | 104 | 19 |
+| tt, 3 V, 500 ohm | best PCE | 1.387 | 1.388 | 1.330 | 1.329 | +0.49 | +0.13 | 89.9 | 0.951 | 6.3 | 103 | 17 |
+| tt, 3.3 V, 500 ohm | loops' settling point (unsettled) | 1.385 | 1.385 | 1.356 | 1.355 | +0.43 | none | 90.1 | 0.954 | 6.7 | 111 | 22 |
+| tt, 3.3 V, 500 ohm | best PCE | 1.385 | 1.385 | 1.326 | 1.325 | +0.48 | +0.15 | 90.1 | 0.953 | 7.1 | 109 | 19 |
+| ss_hot, 1.8 V, 500 ohm | failed: no run is settled |  |  |  |  |  |  |  |  |  |  |  |
+| ss_hot, 3 V, 500 ohm | loops' settling point | 1.373 | 1.375 | 1.382 | 1.381 | +0.38 | -0.21 | 89.0 | 0.940 | 5.1 | 106 | 22 |
+| ss_hot, 3 V, 500 ohm | best PCE | 1.373 | 1.375 | 1.352 | 1.351 | +0.44 | -0.04 | 89.0 | 0.940 | 5.3 | 105 | 21 |
+| ss_hot, 3.3 V, 500 ohm | loops' settling point | 1.365 | 1.367 | 1.355 | 1.353 | +0.40 | -0.21 | 89.2 | 0.943 | 5.9 | 111 | 25 |
+| ss_hot, 3.3 V, 500 ohm | best PCE | 1.365 | 1.367 | 1.355 | 1.353 | +0.40 | -0.21 | 89.2 | 0.943 | 5.9 | 111 | 25 |
+| ff_cold, 1.8 V, 500 ohm | loops' settling point | 1.752 | 1.755 | 1.794 | 1.794 | +0.41 | +1.67 | 87.4 | 0.921 | 2.7 | 94 | 15 |
+| ff_cold, 1.8 V, 500 ohm | best PCE | 1.753 | 1.756 | 1.804 | 1.804 | +0.36 | +1.64 | 87.4 | 0.922 | 4.3 | 94 | 15 |
+| ff_cold, 3 V, 500 ohm | loops' settling point | 1.392 | 1.391 | 1.358 | 1.358 | +0.46 | -0.20 | 90.4 | 0.959 | 6.6 | 109 | 19 |
+| ff_cold, 3 V, 500 ohm | best PCE | 1.392 | 1.391 | 1.358 | 1.358 | +0.46 | -0.20 | 90.4 | 0.959 | 6.6 | 109 | 19 |
+| ff_cold, 3.3 V, 500 ohm | loops' settling point | 1.390 | 1.389 | 1.361 | 1.361 | +0.47 | -0.20 | 90.5 | 0.961 | 7.6 | 116 | 21 |
+| ff_cold, 3.3 V, 500 ohm | best PCE | 1.390 | 1.390 | 1.361 | 1.361 | +0.47 | -0.20 | 90.5 | 0.961 | 7.5 | 116 | 21 |
+| tt, 1.8 V, 2000 ohm | failed: no run is settled |  |  |  |  |  |  |  |  |  |  |  |
