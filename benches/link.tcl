@@ -173,6 +173,15 @@ proc link::bias_nodes {} {
     return {bias_x_v xdut.xbias.x bias_y_v xdut.xbias.y bias_z_v xdut.xbias.z}
 }
 
+# the bias's inner nets as post/oppoint.py's --bias arguments
+proc link::bias_args {} {
+    set found {}
+    foreach {column node} [bias_nodes] {
+        lappend found --bias $column=$node
+    }
+    return $found
+}
+
 # the .save card of the vectors a state is read from (post/oppoint.py), with extra names
 proc link::save_card {args} {
     set names {v(vdc) v(s1) v(s2) v(p1) v(p2)}

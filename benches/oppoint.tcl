@@ -64,7 +64,7 @@ proc record {name cycles args} {
     global folder corner vdd rl c2 cin
     set output [link::python [file join $link::root post oppoint.py] [file join $folder $name.raw] \
         --corner $corner --vdd $vdd --rl $rl --c2 $c2 --cin $cin --after [expr {$cycles - 20}] \
-        --netlist [link::netlist_kind] --out [file join $folder $name.csv] {*}$args]
+        --netlist [link::netlist_kind] {*}[link::bias_args] --out [file join $folder $name.csv] {*}$args]
     return [link::measures $output {amp_v vdc_mean_v drift_mv settled}]
 }
 

@@ -14,10 +14,9 @@ COLUMNS = ["corner", "vdd", "rl", "amp_v", "phase_deg", "vdc_v", "vac1_v", "vac2
            "il1_a", "il2_a", "vbp_v", "bias_x_v", "bias_y_v", "bias_z_v", "iq_ua", "c2_pf", "cin_pf", "cin_measured_pf",
            "vdc_mean_v", "drift_mv", "netlist"]
 NETLISTS = ("schematic", "extracted")
-# the bias's inner nets: the layout labels them bias_x, bias_y and bias_z (layout/rectifier.tcl); in the
-# schematic they are the nets x, y and z of the instance xbias
-BIAS_NODES = {"schematic": {"bias_x_v": "v(xdut.xbias.x)", "bias_y_v": "v(xdut.xbias.y)", "bias_z_v": "v(xdut.xbias.z)"},
-              "extracted": {"bias_x_v": "v(xdut.bias_x)", "bias_y_v": "v(xdut.bias_y)", "bias_z_v": "v(xdut.bias_z)"}}
+# the bias's inner nets; the deck names them (link::bias_nodes in benches/link.tcl) and passes each as
+# --bias COLUMN=NODE
+BIAS_COLUMNS = ("bias_x_v", "bias_y_v", "bias_z_v")
 
 # a state is kept when the mean VDC of its last ten cycles is this close to the target
 # and this close to the mean of the ten cycles before
@@ -32,7 +31,7 @@ IQ_RANGE_UA = (0.0, 1000.0)
 VECTORS = ["v(vdc)", "v(s1)", "v(s2)", "v(p1)", "v(p2)", "i(vsl1)", "i(vsl2)", "i(vs1)", "v(xdut.vbp)", "i(vq)"]
 
 
-def state(waves, after, amplitude, phase, netlist="extracted"):
+def state(waves, after, amplitude, phase, bias):
     """The link and block state at the last rising zero crossing of v(vac1, vac2) of the run, with the
     mean VDC over the ten cycles before it and the change of that mean from the ten cycles before those."""
     time = waves["time"]
@@ -60,7 +59,7 @@ def state(waves, after, amplitude, phase, netlist="extracted"):
         "il2_a": value("i(vsl2)"),
         "vbp_v": value("v(xdut.vbp)"),
     }
-    found |= {column: value(name) for column, name in BIAS_NODES[netlist].items()}
+    found |= {column: value(name) for column, name in bias.items()}
     start, stop = at - 10 * PERIOD, at
     cin = waveforms.input_capacitance(time, waves["v(s1)"], waves["v(s2)"], waves["i(vs1)"], start, stop)
     found["iq_ua"] = waveforms.average(time, waves["i(vq)"], start, stop) * 1e6
@@ -75,6 +74,19 @@ def settled(mean, drift, vdd):
     if not all(math.isfinite(value) for value in values):
         raise PostError(f"mean {mean}, drift {drift} or target {vdd} is not a number")
     return abs(values[0] - values[2]) <= TOLERANCE and abs(values[1]) <= SETTLED
+
+
+def bias_vectors(pairs):
+    """The bias's inner nets as column -> vector, from COLUMN=NODE pairs that name each column once."""
+    found = {}
+    for pair in pairs or []:
+        column, equal, node = pair.partition("=")
+        if not equal or not node or column not in BIAS_COLUMNS or column in found:
+            raise PostError(f"--bias {pair}: expected one of {', '.join(BIAS_COLUMNS)}=NODE, each once")
+        found[column] = f"v({node})"
+    if sorted(found) != sorted(BIAS_COLUMNS):
+        raise PostError(f"--bias names {', '.join(sorted(found)) or 'nothing'}; {', '.join(BIAS_COLUMNS)} are needed")
+    return found
 
 
 def working_bias(iq_ua):
@@ -99,13 +111,14 @@ def main():
     parser.add_argument("--amp", type=float)
     parser.add_argument("--phase", type=float, default=0.0)
     parser.add_argument("--netlist", required=True, choices=NETLISTS)
+    parser.add_argument("--bias", action="append", help="COLUMN=NODE for each of the bias's inner nets")
     parser.add_argument("--out", required=True)
     options = parser.parse_args()
 
     try:
-        names = VECTORS + list(BIAS_NODES[options.netlist].values()) + ["v(amp)"] * (options.amp is None)
-        waves = waveforms.load(options.raw, names)
-        at, found, cin, mean, drift = state(waves, options.after, options.amp, options.phase, options.netlist)
+        bias = bias_vectors(options.bias)
+        waves = waveforms.load(options.raw, VECTORS + list(bias.values()) + ["v(amp)"] * (options.amp is None))
+        at, found, cin, mean, drift = state(waves, options.after, options.amp, options.phase, bias)
         working_bias(found["iq_ua"])
         steady = settled(mean, drift, options.vdd)
     except PostError as error:

@@ -80,3 +80,17 @@ def test_regulated_primary_with_damping_filters_vdc_through_four_poles(tmp_path)
     assert "v(amp) - (time < 1e-5 ? 1e-7 * v(rgdv) : 0)" in done.stdout
     assert sum(line.startswith("crgf") for line in done.stdout.splitlines()) == 4
     assert "brgd rgdv 0 v = ddt(v(rgvf))" in done.stdout
+
+
+def test_bias_arguments_follow_the_netlist(tmp_path):
+    for title, names in [("* rectifier, extracted by the project", ("xdut.bias_x", "xdut.bias_y", "xdut.bias_z")),
+                         ("* rectifier", ("xdut.xbias.x", "xdut.xbias.y", "xdut.xbias.z"))]:
+        netlist = tmp_path / "netlist.spice"
+        netlist.write_text(title + "\n")
+        script = tmp_path / "args.tcl"
+        script.write_text(f"source {ROOT / 'benches' / 'link.tcl'}\nputs [link::bias_args]\n")
+        done = subprocess.run(["tclsh", str(script)], capture_output=True, text=True,
+                              env=os.environ | {"SIGNOFF_NETLIST": str(netlist)})
+        assert done.returncode == 0, done.stderr
+        assert done.stdout.split() == [word for column, name in zip(("bias_x_v", "bias_y_v", "bias_z_v"), names)
+                                       for word in ("--bias", f"{column}={name}")]

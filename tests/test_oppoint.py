@@ -62,9 +62,11 @@ def link_run(path, slope, iq=75e-6, bias=True):
     return synthetic.write_raw(path, waves)
 
 
-def run_oppoint(raw, out, *extra):
+def run_oppoint(raw, out, *extra, bias=True):
     command = [sys.executable, str(ROOT / "post" / "oppoint.py"), str(raw), "--corner", "tt", "--vdd", "3.0",
                "--rl", "500", "--c2", "415.319", "--cin", "43.881", "--after", "20", "--amp", "0.53", "--out", str(out)]
+    if bias:
+        command += [f"--bias=bias_{name}_v=xdut.bias_{name}" for name in "xyz"]
     return subprocess.run(command + list(extra), capture_output=True, text=True)
 
 
@@ -110,3 +112,29 @@ def test_garbled_raw_file_writes_no_state(tmp_path):
     done = run_oppoint(ROOT / "tests" / "cases" / "garbled_raw.txt", out, "--netlist", "extracted")
     assert done.returncode != 0 and not out.exists()
     assert "oppoint:" in done.stderr
+
+
+def test_bias_vectors_name_each_inner_net_once():
+    pairs = ["bias_y_v=xdut.xbias.y", "bias_x_v=xdut.xbias.x", "bias_z_v=xdut.xbias.z"]
+    assert oppoint.bias_vectors(pairs) == {"bias_y_v": "v(xdut.xbias.y)", "bias_x_v": "v(xdut.xbias.x)",
+                                           "bias_z_v": "v(xdut.xbias.z)"}
+
+
+@pytest.mark.parametrize("pairs", [
+    None,
+    ["bias_x_v=xdut.bias_x", "bias_y_v=xdut.bias_y"],
+    ["bias_x_v=xdut.bias_x", "bias_y_v=xdut.bias_y", "bias_y_v=xdut.bias_z"],
+    ["bias_x_v=xdut.bias_x", "bias_y_v=xdut.bias_y", "bias_w_v=xdut.bias_z"],
+    ["bias_x_v=xdut.bias_x", "bias_y_v=xdut.bias_y", "bias_z_v"],
+    ["bias_x_v=xdut.bias_x", "bias_y_v=xdut.bias_y", "bias_z_v="],
+])
+def test_bias_vectors_refuse_a_missing_repeated_or_garbled_net(pairs):
+    with pytest.raises(PostError):
+        oppoint.bias_vectors(pairs)
+
+
+def test_a_run_without_its_bias_arguments_writes_no_state(tmp_path):
+    out = tmp_path / "state.csv"
+    done = run_oppoint(link_run(tmp_path / "link.raw", 0.0), out, "--netlist", "extracted", bias=False)
+    assert done.returncode != 0 and not out.exists()
+    assert "--bias" in done.stderr

@@ -211,7 +211,8 @@ set null [figures loops settling $loop_cycles]
 lappend rows $null
 set output [link::python [file join $root post oppoint.py] [file join $folder loops.raw] \
     --corner $corner --vdd $vdd --rl $rl --c2 $c2 --cin $cin --after [expr {$loop_cycles - 20}] \
-    --netlist [link::netlist_kind] --phase [dict get $state phase_deg] --out [file join $folder loops_state.csv]]
+    --netlist [link::netlist_kind] {*}[link::bias_args] --phase [dict get $state phase_deg] \
+    --out [file join $folder loops_state.csv]]
 set start [lindex [link::read_table [file join $folder loops_state.csv]] 0]
 foreach key {corner vdd rl} {
     dict set start $key [dict get $state $key]
