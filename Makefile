@@ -9,7 +9,7 @@ KAWLAY  = $(wildcard kawlay/*.tcl) $(wildcard layout/*.tcl)
 CELLS   = rectifier logic sample_hold
 SCHEMATICS = cells/rectifier.spice cells/rectifier_ea.spice cells/sample_hold.spice
 
-.PHONY: all setup layout extracted netlist signoff test unit oppoint wiring ceiling clean
+.PHONY: all setup layout extracted netlist signoff test unit oppoint wiring ceiling rc_compare rc_runs clean
 
 all: setup layout signoff
 
@@ -34,11 +34,21 @@ build/gds/%.gds: layout/%.tcl $(KAWLAY) $(SCHEMATICS)
 netlist:
 	@for file in $(SCHEMATICS); do test -s $$file || exit 1; done
 
-# the netlist that is signed off (the rectifier's extracted): wire resistance on the power, gate and sense
-# nets at the typical extraction style, capacitance on every net, reduced by post/reduce.py
-SIGNOFF_NETS = vac1 vac2 vdc gnd gn1 gn2
+# the netlist that is signed off (the rectifier's extracted): wire resistance at the typical extraction
+# style on the power, gate and sense nets and on every inner net of the bias and of each active diode
+# that signoff's full rc extraction finds resistive (doc/layout.md), capacitance on every net, reduced by
+# post/reduce.py, the capacitance of each inner net laid over at most CAP_NODES of its kept nodes and the
+# inner nets' weak couplings dropped under INNER_SPARSIFY of their paths (SPARSIFY on the power nets)
+POWER_NETS = vac1 vac2 vdc gnd gn1 gn2
+DIODE_NETS = xdriver_n1 xdriver_n2 xdriver_n3 out xcomparator_mirror inject_off inject_on ref c1 c3 c4
+INNER_NETS = vctl vbp bias_x bias_y bias_z $(foreach side,1 2,$(DIODE_NETS:%=xdiode$(side)_%))
+SIGNOFF_NETS = $(POWER_NETS) $(INNER_NETS)
 MERGE_TOLERANCE = 1
 SPARSIFY = 1e-3
+INNER_SPARSIFY = 1e-2
+CAP_NODES = 2
+REDUCE_OPTIONS = --tolerance $(MERGE_TOLERANCE) --sparsify $(SPARSIFY) $(INNER_NETS:%=--net-sparsify %=$(INNER_SPARSIFY)) \
+	--cap-nodes $(CAP_NODES)
 extracted: build/rc/rectifier.spice
 
 build/rc/full/rectifier_full.spice: build/gds/rectifier.gds layout/resistance.tcl
@@ -49,7 +59,7 @@ build/rc/full/rectifier_full.spice: build/gds/rectifier.gds layout/resistance.tc
 
 build/rc/rectifier.spice: build/rc/full/rectifier_full.spice post/reduce.py post/wiring.py
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) post/reduce.py $< -o $@ --ports vac1 vac2 vdc vctl gnd \
-		$(SIGNOFF_NETS:%=--net %) --tolerance $(MERGE_TOLERANCE) --sparsify $(SPARSIFY)
+		$(SIGNOFF_NETS:%=--net %) $(REDUCE_OPTIONS)
 
 signoff: setup layout extracted
 	signoff run signoff/rectifier.toml -j $(JOBS)
@@ -94,10 +104,42 @@ build/study/rc/full/rectifier_ea_full.spice: build/study/rectifier_ea.gds layout
 
 build/study/rc/rectifier_ea.spice: build/study/rc/full/rectifier_ea_full.spice post/reduce.py post/wiring.py
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) post/reduce.py $< -o $@ --subckt rectifier_ea --ports $(STUDY_PORTS) \
-		$(SIGNOFF_NETS:%=--net %) --tolerance $(MERGE_TOLERANCE) --sparsify $(SPARSIFY)
+		$(SIGNOFF_NETS:%=--net %) $(REDUCE_OPTIONS)
 
 ceiling: setup build/study/rc/rectifier_ea.spice
 	$(PYTHON) study/ceiling/run.py -j $(JOBS)
+
+# the netlist that is signed off against signoff's full rc extraction of the same layout (doc/layout.md),
+# outside CI: the power bench at each point on both, from the same stored states, and the differences
+# against the plan's tolerances. A full run takes about two hours of one core. A point is CORNER_VDD
+RC_POINTS = tt_3 tt_1.8 ss_hot_1.8 ss_hot_3 ff_cold_3.3
+RC_MINUTES = 300
+RC_RUNS = build/rcfull/runs
+RC_LOGS = $(RC_POINTS:%=$(RC_RUNS)/own_%.log) $(RC_POINTS:%=$(RC_RUNS)/full_%.log)
+
+build/rcfull/rectifier_rc.toml: signoff/rectifier.toml post/rc_config.py
+	mkdir -p build/rcfull
+	$(PYTHON) post/rc_config.py $< -o $@ --minutes $(RC_MINUTES)
+
+# signoff sim's status says whether the rows were met, which is not asked here; a run that printed no
+# figures fails in post/rc_compare.py
+$(RC_RUNS)/own_%.log: build/rc/rectifier.spice benches/oppoint.csv
+	mkdir -p $(RC_RUNS)
+	p=$*; signoff sim signoff/rectifier.toml power --corner $${p%_*} --at vdd=$${p##*_} --at rl=500 \
+		--out $(RC_RUNS)/own_$* -j 1 > $(RC_RUNS)/own_$*.out 2>&1; \
+		cat $(RC_RUNS)/own_$*/spec/power/*/command.log > $@
+
+$(RC_RUNS)/full_%.log: build/rcfull/rectifier_rc.toml build/gds/rectifier.gds benches/oppoint.csv
+	mkdir -p $(RC_RUNS)
+	p=$*; signoff sim $< power --corner $${p%_*} --at vdd=$${p##*_} --at rl=500 \
+		--out $(RC_RUNS)/full_$* -j 1 > $(RC_RUNS)/full_$*.out 2>&1; \
+		cat $(RC_RUNS)/full_$*/spec/power/*/command.log > $@
+
+rc_runs: setup layout extracted
+	$(MAKE) -j $(JOBS) $(RC_LOGS)
+
+rc_compare: rc_runs
+	$(PYTHON) post/rc_compare.py $(foreach p,$(RC_POINTS),--point $(p) $(RC_RUNS)/own_$(p).log $(RC_RUNS)/full_$(p).log)
 
 clean:
 	rm -rf build

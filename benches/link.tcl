@@ -165,12 +165,38 @@ brgd rgdv 0 v = ddt(v(rgvf))}
     return $primary
 }
 
-# the bias's inner nets as the deck names them: the layout labels them, the schematic has them in xbias
-proc link::bias_nodes {} {
-    if {[netlist_kind] eq "extracted"} {
-        return {bias_x_v xdut.bias_x bias_y_v xdut.bias_y bias_z_v xdut.bias_z}
+# the set point of a regulated pass after one that aimed at target and ended with mean VDC mean: as far
+# the other way as that pass missed vdd, by at most limit volts
+proc link::next_target {target mean vdd limit} {
+    foreach value [list $target $mean $vdd $limit] {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail "next_target: $value is not a number"
+        }
     }
-    return {bias_x_v xdut.xbias.x bias_y_v xdut.xbias.y bias_z_v xdut.xbias.z}
+    return [expr {$target - max(-$limit, min($limit, $mean - $vdd))}]
+}
+
+# the bias's inner nets as the deck names them: the schematic has them in xbias, the layout labels them
+# bias_x, bias_y and bias_z, and signoff's own extractions name them after the schematic, xbias_x and on
+proc link::bias_nodes {} {
+    if {[netlist_kind] ne "extracted"} {
+        return {bias_x_v xdut.xbias.x bias_y_v xdut.xbias.y bias_z_v xdut.xbias.z}
+    }
+    set handle [open [setting NETLIST]]
+    set text [read $handle]
+    close $handle
+    foreach prefix {bias_ xbias_} {
+        set found {}
+        foreach inner {x y z} {
+            if {[regexp "\\s$prefix$inner\\s" $text]} {
+                lappend found bias_${inner}_v xdut.$prefix$inner
+            }
+        }
+        if {[llength $found] == 6} {
+            return $found
+        }
+    }
+    fail "the extracted netlist [setting NETLIST] names neither bias_x, bias_y and bias_z nor xbias_x, xbias_y and xbias_z"
 }
 
 # the bias's inner nets as post/oppoint.py's --bias arguments

@@ -81,12 +81,12 @@ proc trim {name state amp {guess {}}} {
     return [record $name $trim_cycles --amp $amp --phase [dict get $state phase_deg]]
 }
 
-# a pass from a state with the amplitude regulated toward vdd until the freeze; its state reads
+# a pass from a state with the amplitude regulated toward target until the freeze; its state reads
 # the amplitude from the integrator
-proc regulate {name state} {
-    global folder regulate_cycles regulate_freeze period rl c2 regulate_gain regulate_damping vdd
+proc regulate {name state target} {
+    global folder regulate_cycles regulate_freeze period rl c2 regulate_gain regulate_damping
     lassign [link::restored $state] - cards
-    set primary [link::regulated $vdd $regulate_gain [expr {$regulate_freeze * $period}] [dict get $state phase_deg] \
+    set primary [link::regulated $target $regulate_gain [expr {$regulate_freeze * $period}] [dict get $state phase_deg] \
             $regulate_damping]
     set control [string map [list @CARDS@ $cards @AMP@ [dict get $state amp_v] @STOP@ [expr {$regulate_cycles * $period}] \
         @MAX@ $link::maxstep @SAVE@ [link::save_card v(amp)]] {@CARDS@
@@ -129,9 +129,18 @@ while {![dict get $result settled]} {
     # regulated too: at ss_hot and 3.0 V, secant trims after a regulated pass that ended 1.3 mV and
     # 1.9 mV off drifted by 0.7 mV to 4.6 mV on both loads
     if {$regulated || abs([dict get $result vdc_mean_v] - $vdd) > $regulate_beyond || abs([dict get $result drift_mv]) > 1e3 * $regulate_drift} {
+        # after the freeze VDC moves on by a few mV that the integrator does not see, about the same
+        # from pass to pass: at ss_hot, 3.3 V and 2 kohm on the netlist with resistance on the inner
+        # nets, five passes toward 3.3 V ended 1.9 mV to 2.9 mV high. A regulated pass after a
+        # regulated pass aims that far the other way, at most regulate_beyond
+        if {$regulated} {
+            set target [link::next_target $target [dict get $result vdc_mean_v] $vdd $regulate_beyond]
+        } else {
+            set target $vdd
+        }
         set regulated 1
         set name regulate$pass
-        set result [regulate $name $state]
+        set result [regulate $name $state $target]
         set history [list [list [dict get $result amp_v] [dict get $result vdc_mean_v]]]
         continue
     }

@@ -96,13 +96,13 @@ Findings of the review of the power path
      - status
      - how it is held
    * - P1
-     - The capacitance-only netlist took 48 s for a 30-cycle run, and the run with signoff's full wire resistance 18 min 47 s, against the 55 s that lets about 83 runs and the extraction end within 60 minutes on two cores.
-     - fixed in the extraction
-     - The block is signed off on its own extraction (``make extracted``), reduced by ``post/reduce.py``: each resistive net is reduced to its kept nodes by a Schur complement, each power array and each driver device is merged into one device, and couplings under 0.1 % of the strongest path at both ends are dropped. The netlist has 55 devices and 603 resistors, and a 30-cycle power run takes 33.6 s on one core. The run times of the other merges tried are in ``doc/layout.md``. ``.ci/run`` on a clean clone with an empty HOME took 871 s on two cores (``taskset -c 0,1``, commit b208792). Against signoff's full ``rc`` netlist of the same layout, from the same stored state, at tt, 3.0 V and 500 ohm, the reduced netlist reads PCE 75.63 % against 75.20 %, VCR 0.8204 against 0.8184, off-delay 6.32 ns against 6.48 ns and on-delay 3.99 ns against 4.04 ns, each inside its tolerance (``doc/layout.md``, both runs named there).
+     - The capacitance-only netlist took 48 s for a 30-cycle run, and the run with signoff's full wire resistance 18 min 47 s, against the 55 s that lets about 83 runs and the extraction end within 60 minutes on two cores. Against signoff's full ``rc`` netlist of the layout with the cell adiode, from the same stored states, the six-net netlist signed off at commit 0b28ae6 was optimistic by 0.86 to 6.02 points of PCE and read the off-delay 0.40 ns to 4.82 ns early at the five points of the plan, because the full netlist also carries resistance on the bias's and each active diode's inner nets and keeps every finger apart.
+     - open: run time met, fidelity not
+     - The block is signed off on its own extraction (``make extracted``), reduced by ``post/reduce.py``, with resistance on 33 nets: the six power, gate and sense nets and the 27 inner nets that the full extraction carries resistance on, which ``layout/rectifier.tcl`` labels in the top cell. Each resistive net is reduced to its kept nodes by a Schur complement, each power array and each driver device is merged into one device, couplings under 0.1 % (power nets) or 1 % (inner nets) of the strongest path at both ends are dropped, and the inner nets' capacitance is laid over two kept nodes each in the shape of Magic's spread copy (``tests/test_reduce.py``). The netlist has 63 devices, 1,053 resistors and 554 capacitors, and a 30-cycle power run at ss_hot, 1.8 V took 34.3 s on one core; the forms tried and their run times are in ``doc/layout.md``. ``make rc_compare`` runs the comparison with the full ``rc`` extraction outside CI, from a configuration that ``post/rc_config.py`` writes from ``signoff/rectifier.toml``, and ``post/rc_compare.py`` fails past 0.5 point of PCE, 0.005 of VCR and 0.2 ns of either delay (``tests/test_rc_compare.py``, ``tests/test_rc_config.py``). From the states of commit 0b28ae6, the netlist signed off less the full one reads, PCE / VCR / off-delay / on-delay: tt, 3.0 V +1.54 / +0.0045 / -0.47 ns / -0.01 ns; tt, 1.8 V +3.38 / +0.0174 / no delay (the fitted current zero lies far off) / -0.42 ns; ss_hot, 1.8 V +1.24 / +0.0072 / -2.62 ns / -0.15 ns; ss_hot, 3.0 V +4.30 / +0.0188 / -2.94 ns / -0.13 ns; ff_cold, 3.3 V +0.41 / +0.0021 / -0.24 ns / +0.00 ns (runs and the figures before in ``doc/layout.md``). Three forms were tried, and a fourth with no finger merged changed nothing. On three-cycle runs at ss_hot, 3.0 V (``doc/layout.md``) signoff's own full netlist, reduced by ``post/reduce.py``, reads within 0.16 ns of it, so what is left lies in the extraction: signoff's network (24,568 resistors, every label a port) puts 4 ohm to 9 ohm more between the labels and the small devices, such as the driver's last stage, than Magic's network in ``layout/resistance.tcl`` (304,059 resistors), while the power paths agree within 0.002 ohm. The locked pending list has no row for these misses, so they stand here and in ``doc/layout.md``.
    * - P2
      - With a finite tolerance Magic writes no resistance for a net whose wiring is below its strongest device, so a good power path, and one that has regressed to 1.5 ohm, both read 0 ohm.
      - fixed in the extraction
-     - ``layout/resistance.tcl`` sets ``extresist include`` for vac1, vac2, vdc, gnd, gn1 and gn2, then ``threshold 0``, ``simplify off`` and ``extresist all``. ``post/reduce.py`` fails when a net asked for carries no resistor, and the ``wiring`` bench fails when any of the six carries none in the netlist that is signed off (``tests/test_wiring.py``, ``tests/test_reduce.py``). The rows ``wiring_*`` hold each power path to 0.1 ohm and the shared gnd to 0.02 ohm. The planted fault ``vac1_strap_narrow`` raises vac1 to MN1 to 0.851 ohm in the reduced netlist, and ``wiring_vac1_mn`` fails on it. That row fails on the unfaulted layout too (0.217 ohm), so the fault stays pending. The equal-split resistance of each path is the same in the reduced netlist as in Magic's full network to 1e-5 ohm.
+     - ``layout/resistance.tcl`` sets ``extresist include`` for vac1, vac2, vdc, gnd, gn1 and gn2, then ``threshold 0``, ``simplify off`` and ``extresist all``. ``post/reduce.py`` fails when a net asked for carries no resistor, and the ``wiring`` bench fails when any of the six carries none in the netlist that is signed off (``tests/test_wiring.py``, ``tests/test_reduce.py``). The rows ``wiring_*`` hold each power path to 0.1 ohm and the shared gnd to 0.02 ohm. The planted fault ``vac1_strap_narrow`` raises vac1 to MN1 to 0.806 ohm in the reduced netlist, and ``wiring_vac1_mn`` fails on it. That row fails on the unfaulted layout too (0.216 ohm), so the fault stays pending. The equal-split resistance of each path is the same in the reduced netlist as in Magic's full network to 1e-5 ohm.
    * - P3
      - A 100 um by 0.5 um finger contacted at both ends lags 0.20 ns at its centre, twice the 0.1 ns rule, and Magic extracts each finger's gate as one terminal, so no netlist shows it.
      - fixed in the layout

@@ -116,6 +116,14 @@ proc draw_adiode {devices schematic x0 y0 options} {
         magic::label $port c metal4
         magic::port make [incr number]
     }
+    # the left end of every inner net's track, where the top cell names it for each side
+    array unset ::inner_x
+    dict for {net track} [dict get $group tracks] {
+        if {![dict exists $map $net]} {
+            lassign [wire::spans $net] xl -
+            set ::inner_x($net) $xl
+        }
+    }
     magic::select top cell
     magic::units microns
     dict set group cell [magic::box values]
@@ -229,6 +237,18 @@ proc draw {top schematic} {
     set ctl2_x1 $ctl1_x1
     set ctl2_y1 [expr {$ctl2_y0 + $cell_y1 - $cell_y0}]
     set ctl2 [dict create tracks $tracks2 bbox [list $control_x0 $ctl2_y0 $ctl2_x1 $ctl2_y1]]
+
+    # each side's inner nets by name, at each track's left end in the top cell, so that the extraction with
+    # wire resistance (layout/resistance.tcl) can ask for them; side 1's net Xdiode1/Xdriver/n3 is
+    # xdiode1_xdriver_n3 and side 2's xdiode2_xdriver_n3, as signoff names the schematic's nets
+    foreach side {1 2} group [list $ctl1 $ctl2] {
+        foreach net [lsort [array names ::inner_x]] {
+            lassign [dict get $group tracks $net] ty -
+            set xl $::inner_x($net)
+            set name [string tolower [string map {/ _} [string map [list Xdiode1/ xdiode$side/] $net]]]
+            floor::label $name metal4 [expr {$xl - 0.25}] [expr {$ty - 0.2}] [expr {$xl + 0.25}] [expr {$ty + 0.2}]
+        }
+    }
 
     # the block ties each side's offset controls: V_ea and the switch phases to
     # vctl at the vctl bus, S_block to gnd at the gnd bus

@@ -188,8 +188,15 @@ class Net:
                                      (np.concatenate([a, b, a, b]), np.concatenate([a, b, b, a]))),
                                     shape=(count, count)).tocsc()
 
-    def reduce(self, kept):
-        """Conductance matrix seen from the kept nodes, in their order."""
+    def reduce(self, kept, spread=None):
+        """Conductance matrix seen from the kept nodes, in their order. With spread (node -> farads), the
+        capacitance on the net's nodes is also moved to the kept nodes, each inner node's share by the weight
+        of each kept node in its voltage at DC, into self.projected (in the kept nodes' order)."""
+        at_node = np.zeros(self.count)
+        for node, farads in (spread or {}).items():
+            if node not in self.node:
+                raise ReduceError(f"net {self.name}: capacitance on {node}, which is on none of its resistors")
+            at_node[self.node[node]] += farads
         index = [self.node[node] for node in kept]
         if len(set(index)) != len(index):
             raise ReduceError(f"net {self.name}: two kept nodes are joined by 0 ohm")
@@ -205,6 +212,7 @@ class Net:
         inner = np.flatnonzero(~is_kept)
         kept_index = np.array(index)
         g_kk = self.laplacian[kept_index][:, kept_index].toarray()
+        self.projected = at_node[kept_index].copy()
         if inner.size == 0:
             return g_kk
         g_ii = csc_matrix(self.laplacian[inner][:, inner])
@@ -216,6 +224,7 @@ class Net:
             # weights of the kept nodes in the voltage of each inner node
             weights = -factor.solve(g_ik[:, columns].toarray())
             reduced[:, columns] += g_ik.T @ weights
+            self.projected[columns] += at_node[inner] @ weights
         return (reduced + reduced.T) / 2
 
 
@@ -308,8 +317,16 @@ def segments(fingers, drops, tolerance):
 
 # the whole netlist
 
-def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
-    """The reduced netlist's devices, resistors and capacitors, and a summary of what was done."""
+def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0, cap_nodes=2, net_sparsify=None):
+    """The reduced netlist's devices, resistors and capacitors, and a summary of what was done. With
+    cap_nodes above 0, the capacitance of each resistive net that is not a port is laid over its kept nodes in
+    the shape of Magic's spread copy over at most cap_nodes of them (see the capacitors below); with
+    cap_nodes 0, all of it stays on the label node. net_sparsify (net -> share) sets the sparsify share of
+    the nets it names in place of sparsify."""
+    net_sparsify = dict(net_sparsify or {})
+    unknown = sorted(set(net_sparsify) - set(nets))
+    if unknown:
+        raise ReduceError(f"a sparsify share is given for {', '.join(unknown)}, which is not among the nets asked for")
     nets = list(dict.fromkeys(nets))
     by_net = {net: [] for net in nets}
     for a, b, ohms in netlist.resistors:
@@ -337,7 +354,13 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
         for node in terminals[net]:
             if node not in networks[net].node:
                 raise ReduceError(f"net {net}: device terminal {node} is on none of its resistors")
-    solved = {net: networks[net].reduce(terminals[net]) for net in nets}
+    # Magic's spread copy of each resistive net's capacitance, by node: its shape along the net
+    spread_of = defaultdict(lambda: defaultdict(float))
+    for a, b, farads in netlist.capacitors:
+        for node in (a, b):
+            if "__" in node and net_of(node) in networks and farads > 0:
+                spread_of[net_of(node)][node] += farads
+    solved = {net: networks[net].reduce(terminals[net], spread_of.get(net)) for net in nets}
     impedances, rows = {}, {}
     for net in nets:
         # in the order of the kept nodes, the label node first as the reference, with a row and column of zeros
@@ -387,6 +410,7 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
                 width[node] += device.parameters["w"] * device.parameters.get("m", 1)
 
     names = {}
+    shapes = {}
     out_resistors, counts = [], {}
     for net in nets:
         kept = terminals[net]
@@ -404,6 +428,14 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
             for node in group:
                 names[node] = label
         labels = [names[group[0]] for group in groups]
+        if cap_nodes > 0 and net not in netlist.ports:
+            share = np.zeros(len(groups))
+            for number, group in enumerate(index_groups):
+                share[number] = networks[net].projected[group].sum()
+            if share.sum() > 0:
+                largest = sorted(range(len(groups)), key=lambda number: (-share[number], labels[number]))[:cap_nodes]
+                total = sum(share[number] for number in largest)
+                shapes[net] = [(labels[number], float(share[number] / total)) for number in sorted(largest) if share[number] > 0]
         links = np.maximum(-conductance, 0.0)
         np.fill_diagonal(links, 0.0)
         strongest = links.max(axis=1)
@@ -420,7 +452,7 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
                     continue
                 # a coupling this much weaker than every other path at both ends changes nothing, and the
                 # dense matrix of a Schur complement is what makes the circuit slow to factor
-                if siemens < max(sparsify, ROUND_OFF) * min(strongest[first], strongest[second]):
+                if siemens < max(net_sparsify.get(net, sparsify), ROUND_OFF) * min(strongest[first], strongest[second]):
                     weak += 1
                     continue
                 out_resistors.append((labels[first], labels[second], 1.0 / siemens))
@@ -428,18 +460,27 @@ def reduce(netlist, nets, tolerance, min_width=0.0, sparsify=0.0):
 
     # Magic writes each net's capacitance lumped at its label node, as an extraction without resistance
     # does, and once more spread over the nodes of the resistor network from the area of each piece without
-    # shielding (2.90 pF on vac1 against its 0.62 pF to the substrate). The spread copy is dropped and the
-    # lumped one stays on the label node.
+    # shielding and to the substrate only (2.90 pF on vac1 against its 0.62 pF to the substrate). The
+    # lumped copy holds the values: the spread copy is dropped, and only its shape is kept. On a resistive
+    # net that is not a port, each lumped capacitor's end is laid over the net's kept nodes in the shares
+    # that the spread copy gives them, each piece's capacitance moved to the kept nodes by their weights in
+    # its voltage at DC. A coupling between two such nets is laid over both, share times share. A port's
+    # capacitance stays on its label node, where the bench drives it.
     coupled, spread = defaultdict(float), 0.0
+
+    def laid(node):
+        return shapes.get(node, [(names.get(node, node), 1.0)])
+
     for a, b, farads in netlist.capacitors:
         if farads <= 0:
             continue
         if any("__" in node and net_of(node) in networks for node in (a, b)):
             spread += farads
             continue
-        ends = tuple(sorted((names.get(a, a), names.get(b, b))))
-        if ends[0] != ends[1]:
-            coupled[ends] += farads
+        for first, first_share in laid(a):
+            for second, second_share in laid(b):
+                if first != second:
+                    coupled[tuple(sorted((first, second)))] += farads * first_share * second_share
     counts["spread capacitance dropped"] = spread
 
     devices = []
@@ -493,12 +534,30 @@ def main():
     parser.add_argument("--sparsify", type=float, default=1e-3,
                         help="a reduced resistor is dropped when its conductance is under this share of the strongest at both its ends")
     parser.add_argument("--min-width", type=float, default=0.0, help="um of w times m for a finger to merge")
+    parser.add_argument("--net-sparsify", action="append", default=[], metavar="NET=SHARE",
+                        help="the sparsify share of one net, in place of --sparsify")
+    parser.add_argument("--cap-nodes", type=int, default=2,
+                        help="the kept nodes of a resistive net that is not a port over which its capacitance is laid, at most; 0 leaves it on the label node")
     options = parser.parse_args()
     try:
         netlist, joined = joined_segments(parse(Path(options.extraction).read_text(), options.subckt))
-        reduced, summary, counts = reduce(netlist, options.nets, options.tolerance, options.min_width, options.sparsify)
+        if options.cap_nodes < 0:
+            raise ReduceError(f"--cap-nodes {options.cap_nodes}: expected 0 or more")
+        net_sparsify = {}
+        for text in options.net_sparsify:
+            net, equal, value = text.partition("=")
+            try:
+                share = float(value)
+            except ValueError:
+                share = -1.0
+            if not net or not equal or not 0 <= share < 1:
+                raise ReduceError(f"--net-sparsify {text}: expected NET=SHARE with a share from 0 to under 1")
+            net_sparsify[net] = share
+        reduced, summary, counts = reduce(netlist, options.nets, options.tolerance, options.min_width, options.sparsify,
+                                          options.cap_nodes, net_sparsify)
         header = [f"{netlist.name}, extracted by the project: Magic's wire resistance on {', '.join(options.nets)} "
-                  f"and capacitance on every net, reduced by post/reduce.py --tolerance {options.tolerance:g} --sparsify {options.sparsify:g}",
+                  f"and capacitance on every net, reduced by post/reduce.py --tolerance {options.tolerance:g} --sparsify {options.sparsify:g} "
+                  f"--cap-nodes {options.cap_nodes}" + "".join(f" --net-sparsify {net}={share:g}" for net, share in net_sparsify.items()),
                   f"generated by make {options.out} from the GDS; do not edit"]
         text = text_of(reduced, options.ports, header)
         Path(options.out).write_text(text)

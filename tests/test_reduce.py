@@ -184,6 +184,106 @@ def test_capacitors():
     assert counts["spread capacitance dropped"] == pytest.approx(5e-15, rel=EXACT)
 
 
+def pair(a, b):
+    return frozenset((a, b))
+
+
+def laid_caps(text, nets, cap_nodes):
+    net, _, _ = reduce.reduce(reduce.parse(text), nets, 0.25, min_width=40, cap_nodes=cap_nodes)
+    return {frozenset((a, b)): farads for a, b, farads in net.capacitors}
+
+
+# gn1 -1- n1 -3- t1 (a gate): n1's voltage is 3/4 of gn1's and 1/4 of t1's, so its 4 fF of spread copy
+# lays 3 fF on gn1 and 1 fF on t1; the lumped 8 fF to gnd and 4 fF to vdc follow that shape
+CHAIN = ["R1 gn1 gn1__n1 1", "R2 gn1__n1 gn1__t1 3", "C1 gn1__n1 gnd 4f",
+         nmos("X1", "vac1", gate="gn1__t1", width=4), "C2 gn1 gnd 8f", "C3 gn1 vdc 4f"]
+
+
+def test_capacitance_laid_along_a_net_by_hand():
+    caps = laid_caps(deck(*CHAIN), ["gn1"], 4)
+    assert caps == pytest.approx({pair("gn1", "gnd"): 6e-15, pair("gnd", "gn1__t1"): 2e-15,
+                                  pair("gn1", "vdc"): 3e-15, pair("gn1__t1", "vdc"): 1e-15}, rel=EXACT)
+
+
+def test_capacitance_follows_the_resistances_in_either_order():
+    # the same chain with its two resistors swapped lays 1/4 on gn1 and 3/4 on t1
+    swapped = [line.replace("gn1__n1 1", "gn1__n1 3").replace("gn1__t1 3", "gn1__t1 1") for line in CHAIN]
+    caps = laid_caps(deck(*swapped), ["gn1"], 4)
+    assert caps[pair("gn1", "gnd")] == pytest.approx(2e-15, rel=EXACT)
+    assert caps[pair("gnd", "gn1__t1")] == pytest.approx(6e-15, rel=EXACT)
+
+
+def test_one_cap_node_puts_it_all_on_the_largest_share():
+    assert laid_caps(deck(*CHAIN), ["gn1"], 1) == pytest.approx({pair("gn1", "gnd"): 8e-15, pair("gn1", "vdc"): 4e-15}, rel=EXACT)
+    swapped = [line.replace("gn1__n1 1", "gn1__n1 3").replace("gn1__t1 3", "gn1__t1 1") for line in CHAIN]
+    assert laid_caps(deck(*swapped), ["gn1"], 1) == pytest.approx({pair("gnd", "gn1__t1"): 8e-15, pair("gn1__t1", "vdc"): 4e-15},
+                                                                   rel=EXACT)
+
+
+def test_no_cap_nodes_and_a_port_keep_the_label_node():
+    assert laid_caps(deck(*CHAIN), ["gn1"], 0) == pytest.approx({pair("gn1", "gnd"): 8e-15, pair("gn1", "vdc"): 4e-15}, rel=EXACT)
+    port = [line.replace("gn1", "vdc").replace("C3 vdc vdc 4f", "C3 vdc vac2 4f") for line in CHAIN]
+    assert laid_caps(deck(*port), ["vdc"], 4) == pytest.approx({pair("gnd", "vdc"): 8e-15, pair("vac2", "vdc"): 4e-15}, rel=EXACT)
+
+
+def test_largest_shares_kept_in_either_line_order():
+    # three gates off one node: shares 5:3:2 from the spread copy on each terminal; two cap nodes keep 5:3
+    lines = ["R1 gn1 gn1__n1 1", "R2 gn1__n1 gn1__t1 1", "R3 gn1__n1 gn1__t2 1", "R4 gn1__n1 gn1__t3 1",
+             "C1 gn1__t1 gnd 5f", "C2 gn1__t2 gnd 3f", "C3 gn1__t3 gnd 2f", "C4 gn1 gnd 16f",
+             *(nmos(f"X{n}", "vac1", gate=f"gn1__t{n}", width=4) for n in (1, 2, 3))]
+    for order in (lines, lines[::-1]):
+        caps = laid_caps(deck(*order), ["gn1"], 2)
+        assert caps == pytest.approx({pair("gnd", "gn1__t1"): 10e-15, pair("gnd", "gn1__t2"): 6e-15}, rel=EXACT)
+
+
+def test_coupling_between_two_laid_nets_is_share_times_share():
+    other = [line.replace("gn1", "gn2").replace("X1", "X2").replace("R1 ", "R3 ").replace("R2 ", "R4 ")
+             .replace("C1 ", "C4 ").replace("gn2__n1 1", "gn2__n1 1").replace("gn2__t1 3", "gn2__t1 1")
+             for line in CHAIN[:4]]
+    caps = laid_caps(deck(*CHAIN[:4], *other, "C9 gn1 gn2 8f"), ["gn1", "gn2"], 4)
+    # gn1 3/4 : 1/4, gn2 1/2 : 1/2
+    assert caps == pytest.approx({pair("gn1", "gn2"): 3e-15, pair("gn1", "gn2__t1"): 3e-15,
+                                  pair("gn1__t1", "gn2"): 1e-15, pair("gn1__t1", "gn2__t1"): 1e-15}, rel=EXACT)
+
+
+def triangle(net, across, gate=False):
+    # label -1- t1, label -1- t2, t1 -across- t2: the coupling t1 to t2 is 1/across of the strongest path at both
+    devices = [nmos(f"X{net}{n}", "vac1", gate=f"{net}__t{n}", width=4) if gate else nmos(f"X{net}{n}", f"{net}__t{n}", width=4)
+               for n in (1, 2)]
+    return [f"R{net}1 {net} {net}__t1 1", f"R{net}2 {net} {net}__t2 1", f"R{net}3 {net}__t1 {net}__t2 {across}", *devices]
+
+
+@pytest.mark.parametrize("across, kept", [(99, True), (101, False)])
+def test_a_nets_own_sparsify_share_just_inside_and_just_past(across, kept):
+    text = deck(*triangle("gn1", across, gate=True), *triangle("vdc", across))
+    net, _, counts = reduce.reduce(reduce.parse(text), ["gn1", "vdc"], 0.25, min_width=40, sparsify=1e-3,
+                                   net_sparsify={"gn1": 1e-2})
+    links = conductances(net.resistors)
+    assert (frozenset(("gn1__t1", "gn1__t2")) in links) == kept
+    # vdc keeps the global 1e-3, under which both couplings stay
+    assert frozenset(("vdc__t1", "vdc__t2")) in links
+    assert counts["gn1"][3] == (0 if kept else 1) and counts["vdc"][3] == 0
+
+
+def test_a_sparsify_share_for_a_net_not_asked_for_fails():
+    with pytest.raises(ReduceError, match="not among the nets asked for"):
+        reduce.reduce(reduce.parse(deck(*triangle("gn1", 50, gate=True))), ["gn1"], 0.25, net_sparsify={"gn2": 1e-2})
+
+
+def test_a_negative_cap_node_count_fails(monkeypatch, tmp_path, capsys):
+    code, _ = run_main(monkeypatch, tmp_path, deck(*triangle("gn1", 50, gate=True)), "--net", "gn1", "--cap-nodes", "-1")
+    assert code == 1
+    assert "--cap-nodes -1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option", ["gn1", "gn1=", "=1e-2", "gn1=x", "gn1=1", "gn1=-0.1"])
+def test_a_garbled_sparsify_option_fails(monkeypatch, tmp_path, capsys, option):
+    code, _ = run_main(monkeypatch, tmp_path, deck(*triangle("gn1", 50, gate=True)), "--net", "gn1",
+                       "--net-sparsify", option)
+    assert code == 1
+    assert "--net-sparsify" in capsys.readouterr().err
+
+
 # broken input
 
 @pytest.mark.parametrize("lines, nets, message", [

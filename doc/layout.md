@@ -58,39 +58,44 @@ The Kelvin figure is the voltage between the comparator's reference source and t
 
 The block is signed off on its own extraction, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS and which the `extracted` key of the rectifier's cell in `signoff/rectifier.toml` names. Every fault's build command rebuilds it too, so that a layout fault is simulated on its own wiring.
 
-Magic first extracts the block flat at the typical style `ngspice()` (`layout/resistance.tcl` with `CAPS=1`), with resistance on vac1, vac2, vdc, gnd, gn1 and gn2 (`extresist include` for each net, `threshold 0`, `simplify off`, `extresist all`) and capacitance on every net (`ext2spice cthresh 0`). The sense lines of each comparator are part of vac1, vac2 and gnd. No tolerance is set, because a finite one drops every net whose wiring is below its strongest device, which is the whole of a good power path. `post/reduce.py` then reduces the result.
+Magic first extracts the block flat at the typical style `ngspice()` (`layout/resistance.tcl` with `CAPS=1`), with resistance on 33 nets (`extresist include` for each net, `threshold 0`, `simplify off`, `extresist all`) and capacitance on every net (`ext2spice cthresh 0`):
+
+- the power, gate and sense nets vac1, vac2, vdc, gnd, gn1 and gn2 (the sense lines of each comparator are part of vac1, vac2 and gnd);
+- the inner nets that signoff's full `rc` extraction of the same layout carries resistance on: vctl, vbp, the bias's bias_x, bias_y and bias_z, and on each side the driver's n1, n2 and n3, the comparator's out, mirror, inject_off, inject_on and ref, and the offset devices' c1, c3 and c4.
+
+`layout/rectifier.tcl` labels each side's inner nets in the top cell at the left end of their tracks, with signoff's names for the schematic's nets (xdiode1_xdriver_n3 for side 1's Xdiode1/Xdriver/n3). Magic names an unlabelled net after a corner of its geometry, which moves with the layout, and once such a net carries resistance it writes no lumped capacitance for it. No tolerance is set, because a finite one drops every net whose wiring is below its strongest device, which is the whole of a good power path. `post/reduce.py` then reduces the result (`make extracted`; the counts below are of the netlist of this commit's layout, the times of one run on one core):
 
 | | Magic | reduced |
 |---|---|---|
-| devices | 359 | 55 |
-| resistors | 290,630 | 603 |
-| capacitors | 152,315 | 127 |
-| capacitance | 20.4 pF | 10.0 pF |
-| time on one core | 57 s | 16 s |
+| devices | 381 | 63 |
+| resistors | 304,059 | 1,053 |
+| capacitors | 159,518 | 554 |
+| capacitance | 22.0 pF | 10.57 pF |
+| time on one core | 41 s | 6 s |
 
-Each resistive net is reduced to its label node and its device terminals by a Schur complement of its conductance matrix, with one sparse factorisation of the eliminated nodes and one solve for each kept node. The fingers of each array are then merged into segments, each one device with m fingers. A finger's figure is the resistance from the label node to its drain plus that to its source with the whole array drawing current, and fingers join a segment while that figure is at most twice the first finger's (`--tolerance 1`). The terminal nodes of a segment become one node, whose impedance to the rest of the net is the mean over its fingers weighted by width. A current that the fingers share in proportion to their width therefore sees the same resistance as in the full network. A coupling under 0.1 % of the strongest path at both of its ends is dropped (`--sparsify 1e-3`). Averaging over a segment can leave a coupling of the wrong sign, which is dropped as well. The largest is 1.6 % of its path, on gnd where the driver fingers merge. The pieces of a net keep the names `NET__*`, so probes and `.ic` reach the label node `NET`.
+Each resistive net is reduced to its label node and its device terminals by a Schur complement of its conductance matrix, with one sparse factorisation of the eliminated nodes and one solve for each kept node. The fingers of each array are then merged into segments, each one device with m fingers. A finger's figure is the resistance from the label node to its drain plus that to its source with the whole array drawing current, and fingers join a segment while that figure is at most twice the first finger's (`--tolerance 1`). The terminal nodes of a segment become one node, whose impedance to the rest of the net is the mean over its fingers weighted by width. A current that the fingers share in proportion to their width therefore sees the same resistance as in the full network. A coupling under 0.1 % of the strongest path at both of its ends is dropped on the six power, gate and sense nets (`--sparsify 1e-3`), and under 1 % on the inner nets (`--net-sparsify NET=1e-2`), which carry tens of small devices each and whose dense couplings cost more run time than the power nets' (below). Averaging over a segment can leave a coupling of the wrong sign, which is dropped as well. The pieces of a net keep the names `NET__*`, so probes and `.ic` reach the label node `NET`.
 
 Before that, poly resistor segments that meet only each other at a metal joint are joined into one device of the summed length, as LVS joins them: the bias's 50 um resistor is drawn as two 25 um segments. The kit's voltage coefficient for res_xhigh_po turns a segment's resistance negative at a few hundred volts across it, so a joint that touches nothing else has operating points near 1e14 V. On the two-segment netlist an operating point of the block alone at tt, with vac held at 2.77 V and vdc at 3.23 V, found one from a bias line of 3.0 V, with the line at 0.13 V and 1.85 mA into vctl, and the power bench's operating point from the stored state at tt, 3.3 V and 500 ohm found it too (iq 2042 uA, VDC 170 mV low). On the joined netlist the same operating points find the working bias (31 uA, and iq 89 uA in the power run). The joint carried 0.9 fF, which goes to the device end of the joined resistor.
 
-Magic writes the capacitance of each resistive net twice, once lumped at its label node, as an extraction without resistance does, and once spread over the nodes of its resistor network from the area of each piece without shielding (2.90 pF on vac1, whose capacitance to the substrate is 0.62 pF). The reduction keeps the lumped values only, 10.0 pF in all, close to the 9.3 pF of signoff's own extraction.
+Magic writes the capacitance of each resistive net twice: once lumped at its label node, as an extraction without resistance does, and once spread over the nodes of its resistor network from the area of each piece, to the substrate only and without shielding (2.90 pF on vac1, whose capacitance to the substrate is 0.62 pF). The reduction keeps the lumped values, 10.57 pF in all, and takes only the shape of the spread copy. A port's capacitance (vac1, vac2, vdc, vctl, gnd) stays on its label node, where the bench drives it. On every other resistive net, each lumped capacitor's end is laid over the net's kept nodes in the shares that the spread copy gives them: each piece's capacitance is moved to the kept nodes by their weights in its voltage at DC, and the two largest shares are kept and scaled to the whole (`--cap-nodes 2`). A coupling between two such nets is laid over both ends, share times share. `tests/test_reduce.py` holds a three-node chain against a hand calculation (3 fF and 1 fF of a 4 fF piece, and the reverse with the resistors swapped). signoff's full `rc` netlist, read for comparison, holds each net's capacitance in four equal parts at four nodes of its network.
 
-The equal-split resistance of every power path, and the Kelvin figures, are the same in the reduced netlist as in Magic's full network to 1e-5 ohm (`post/wiring.py` on `build/rc/full/rectifier_full.spice` and on `build/rc/rectifier.spice`). At the typical corner they are:
+The equal-split resistance of every power path is the same in the reduced netlist as in Magic's full network within 1.1e-5 ohm, and the Kelvin figures within 1e-4 ohm (`post/wiring.py` without `--min-width` on `build/rc/full/rectifier_full.spice` and on `build/rc/rectifier.spice`). At the typical corner the `wiring` bench of `signoff run signoff/rectifier.toml` prints:
 
 | path | pin to terminals (ohm) |
 |---|---|
-| vac1 to MN1 drains | 0.217 |
+| vac1 to MN1 drains | 0.216 |
 | vac1 to MP1 drains | 0.099 |
-| vdc to MP1 sources | 0.159 |
-| vdc to MP2 sources | 0.160 |
-| gnd to MN1 sources | 0.211 |
-| gnd to MN2 sources | 0.212 |
-| Kelvin share of gnd, each side | 0.125 |
+| vdc to MP1 sources | 0.161 |
+| vdc to MP2 sources | 0.162 |
+| gnd to MN1 sources | 0.216 |
+| gnd to MN2 sources | 0.218 |
+| Kelvin figure, side 1 and side 2 (`kelvin1`, `kelvin2`) | 0.216, 0.218 |
 
-The `wiring` bench prints these from the netlist that is signed off (`benches/README.md`), and the rows `wiring_*` hold them. The planted fault `vac1_strap_narrow` cuts the metal4 that joins the MN1 drain plate to the via4 array under the vac1 pin down to one 0.8 um line and 60 cuts, which raises vac1 to MN1 to 0.851 ohm (1.061 ohm at the high-resistance corner).
+The `wiring` bench prints these from the netlist that is signed off (`benches/README.md`), and the rows `wiring_*` hold them. The planted fault `vac1_strap_narrow` cuts the metal4 that joins the MN1 drain plate to the via4 array under the vac1 pin down to one 0.8 um line and 60 cuts, which raises vac1 to MN1 to 0.806 ohm in the netlist signed off (1.061 ohm at the high-resistance corner, `make wiring`).
 
 ### Merging and run time
 
-The segment count is set by the run time. Ten cycles of the power bench's deck at tt, 3.0 V and 500 ohm were run on one core for each form of the netlist (each alongside three to five other runs on the machine).
+The segment count is set by the run time. On the layout before the cell adiode, with resistance on the six power, gate and sense nets only, ten cycles of the power bench's deck at tt, 3.0 V and 500 ohm were run on one core for each form of the netlist (each alongside three to five other runs on the machine).
 
 | netlist | devices | resistors | 10 cycles |
 |---|---|---|---|
@@ -102,23 +107,80 @@ The segment count is set by the run time. Ten cycles of the power bench's deck a
 | the same, under 0.1 % dropped | 61 | 688 | 15.0 s |
 | 2, 2, 3 and 3 segments, drivers merged, under 0.1 % dropped | 79 | 1233 | 28.9 s |
 
-Most of the time goes into factoring the matrix. The Schur complement couples every kept node of a net with every other, and each segment adds a row to that dense block. The power arrays with more segments also leave couplings of the wrong sign of up to 43 % of their path on vdc, because the fingers of a segment, sorted by resistance, are not neighbours on the die. The signed-off netlist is merged as in the last row but one, with the junction areas of each finger kept on its own net. It has 55 devices and 603 resistors, and it runs 30 cycles in 33.6 s on one core (`taskset -c 7 ngspice` on the deck of `signoff sim signoff/rectifier.toml power --corner tt --at vdd=3 --at rl=500`), against the 55 s budget.
+Most of the time goes into factoring the matrix. The Schur complement couples every kept node of a net with every other, and each segment adds a row to that dense block. The power arrays with more segments also leave couplings of the wrong sign of up to 43 % of their path on vdc, because the fingers of a segment, sorted by resistance, are not neighbours on the die. The netlist was merged as in the last row but one, with the junction areas of each finger kept on its own net.
+
+On this commit's layout, the forms below were run for 30 cycles on one core, each with `taskset -c 7 ngspice` on the deck of `signoff sim ... power --corner ss_hot --at vdd=1.8 --at rl=500`, alongside five to seven other runs on the machine. Every form merges each power array into one segment and the drivers as above.
+
+| netlist | devices | resistors | capacitors | 30 cycles |
+|---|---|---|---|---|
+| six nets, capacitance on the label nodes (the netlist signed off before) | 74 | 661 | 198 | 22.3 s |
+| 33 nets, capacitance on the label nodes | 63 | 1213 | 198 | 38.3 s |
+| 33 nets, capacitance over two kept nodes | 63 | 1213 | 554 | 46.5 s |
+| 33 nets, capacitance over four kept nodes | 63 | 1213 | 1587 | 71.0 s |
+| 33 nets, over two kept nodes, every coupling under 1 % dropped | 63 | 764 | 554 | 26.0 s |
+| 33 nets, over two kept nodes, inner nets' couplings under 1 % dropped (signed off) | 63 | 1053 | 554 | 34.3 s |
+| 33 nets, no finger merged | 380 | 52,332 | 554 | over 15 min (the bench's time-out) |
+
+The signed-off form keeps the power nets' couplings down to 0.1 %, so that the wiring figures stay those of the full network. Against the form with every coupling under 1 % dropped, its figures at ss_hot, 1.8 V differ by under 0.001 point of PCE, 0.0001 of VCR and 0.04 ns of either delay.
 
 ### Against signoff's full extraction
 
-signoff's full resistance extraction (`parasitics = "rc"` on the same layout, 25,510 resistors) and the reduced netlist were each run once on the power bench at tt, 3.0 V and 500 ohm, from the same stored state (the capacitance-only states of commit b7390f6). The full run is `signoff sim` of a configuration that differs from `signoff/rectifier.toml` only by `parasitics = "rc"` in place of `extracted`, and the reduced one is `signoff sim signoff/rectifier.toml power --corner tt --at vdd=3 --at rl=500` with those states restored.
+`make rc_compare` runs the comparison outside CI. `post/rc_config.py` writes the configuration of the full extraction from `signoff/rectifier.toml`, so that the two differ only in the rectifier's netlist (`parasitics = "rc"` in place of `extracted`) and in the power bench's time-out. Each point runs the power bench once on each netlist, from the same stored state, and `post/rc_compare.py` prints the differences, the netlist signed off less the full one, and fails past the plan's tolerances: 0.5 point of PCE, 0.005 of VCR, 0.2 ns of either delay. signoff's full netlist of this layout has 381 devices, 24,568 resistors and 777 capacitors, with resistance on the same 33 nets and on the joint of the bias's resistor. A full run took 57 min to 63 min on one core, five of them at once, against 34 s for the netlist signed off at ss_hot, 1.8 V (above).
 
-| figure | capacitance only | full rc | reduced | reduced less full |
-|---|---|---|---|---|
-| PCE | 78.0 % | 75.20 % | 75.63 % | +0.44 point |
-| VCR | 0.828 | 0.8184 | 0.8204 | +0.0021 |
-| off-delay, signed | 6.18 ns | 6.48 ns | 6.32 ns | -0.16 ns |
-| on-delay, signed | 3.9 ns | 4.04 ns | 3.99 ns | -0.05 ns |
-| mean VDC | 3.000 V | 2.948 V | 2.958 V | +10 mV |
-| iq | 72.0 uA | 74.2 uA | 73.9 uA | -0.3 uA |
-| run time, one core | 126 s | about 100 min | 34 s | |
+The table was made from the states of commit 0b28ae6 (`benches/oppoint.csv` of that commit, made on the six-net netlist), with the runs `signoff sim build/rcfull/rectifier_rc.toml power --corner C --at vdd=V --at rl=500` (full) and the same command on `signoff/rectifier.toml` with each form of the netlist, each into its own folder; the differences were printed by `post/rc_compare.py` from their logs. Before is the six-net netlist signed off at commit 0b28ae6 (its reduction of this layout), after is the netlist signed off now. Delays are signed; a positive difference of PCE means the netlist signed off is optimistic.
 
-Each difference is inside its tolerance (0.5 point, 0.005, 0.2 ns and 0.2 ns), the PCE with the least room. The reduced netlist carries resistance on six nets only and lumps their capacitance at the label node, and signoff's spreads the capacitance of each net over its pieces and puts resistance on every net. With wire resistance the block loses 2.4 points of PCE against capacitance alone (2.8 points in the full extraction), against the 2 points that the floorplan was to leave, and the miss is listed as `kawlay:layout:wiring`.
+| point, 500 ohm | figure | full rc | before | difference | after | difference |
+|---|---|---|---|---|---|---|
+| tt, 3.0 V | PCE (%) | 62.39 | 64.93 | +2.53 | 63.93 | +1.54 |
+| | VCR | 0.7941 | 0.8034 | +0.0093 | 0.7986 | +0.0045 |
+| | off-delay (ns) | 10.29 | 9.57 | -0.72 | 9.82 | -0.47 |
+| | on-delay (ns) | 3.28 | 3.20 | -0.08 | 3.27 | -0.01 |
+| | mean VDC (V) | 2.923 | 3.000 | +0.077 | 2.972 | +0.050 |
+| tt, 1.8 V | PCE (%) | 35.69 | 41.69 | +6.00 | 39.08 | +3.38 |
+| | VCR | 0.6672 | 0.7007 | +0.0335 | 0.6846 | +0.0174 |
+| | off-delay (ns) | -29.77 | 32.40 | +62.2 | 148.0 | +177.8 |
+| | on-delay (ns) | 5.60 | 4.79 | -0.80 | 5.17 | -0.42 |
+| | mean VDC (V) | 1.655 | 1.801 | +0.145 | 1.738 | +0.083 |
+| ss_hot, 1.8 V | PCE (%) | 26.96 | 28.95 | +1.99 | 28.20 | +1.24 |
+| | VCR | 0.6453 | 0.6583 | +0.0130 | 0.6525 | +0.0072 |
+| | off-delay (ns) | -15.08 | -19.89 | -4.82 | -17.70 | -2.62 |
+| | on-delay (ns) | 5.76 | 5.42 | -0.33 | 5.60 | -0.15 |
+| | mean VDC (V) | 1.738 | 1.800 | +0.062 | 1.778 | +0.041 |
+| ss_hot, 3.0 V | PCE (%) | 43.10 | 49.11 | +6.02 | 47.40 | +4.30 |
+| | VCR | 0.7307 | 0.7591 | +0.0284 | 0.7496 | +0.0188 |
+| | off-delay (ns) | 17.45 | 13.64 | -3.80 | 14.51 | -2.94 |
+| | on-delay (ns) | 3.91 | 3.68 | -0.24 | 3.79 | -0.13 |
+| | mean VDC (V) | 2.692 | 2.999 | +0.307 | 2.912 | +0.221 |
+| ff_cold, 3.3 V | PCE (%) | 76.66 | 77.52 | +0.86 | 77.07 | +0.41 |
+| | VCR | 0.8428 | 0.8485 | +0.0058 | 0.8449 | +0.0021 |
+| | off-delay (ns) | 7.36 | 6.96 | -0.40 | 7.11 | -0.24 |
+| | on-delay (ns) | 2.80 | 2.74 | -0.06 | 2.80 | +0.00 |
+| | mean VDC (V) | 3.289 | 3.299 | +0.010 | 3.293 | +0.004 |
+
+The netlist signed off is still optimistic beyond the tolerances: on PCE at four points, on VCR at three, and on the off-delay at every point; the on-delay is within 0.2 ns at four points. Only ff_cold, 3.3 V is within every tolerance but the off-delay's. At tt, 1.8 V the off-delay is not a delay: the uncompensated block turns off while the drain current is still far from zero and its slope is shallow, and the line fitted to the current before the gate edge (`post/waveforms.py`) crosses zero tens to hundreds of nanoseconds away, on either side.
+
+The states were made on the six-net netlist, so on the others VDC falls from the start of each run, and faster on the full one (at ss_hot, 3.0 V by 50 mV between cycles 21 and 30, where the rows hold 10 mV). A later off-delay costs VDC, and a lower VDC slows the driver and delays the turn-off further, so the differences in the 30-cycle figures are larger than those of the netlists themselves. At cycle 2 of the same runs at ss_hot, 3.0 V, with VDC within 30 mV of its start on every netlist, the off-delay reads 13.24 ns before, 13.59 ns after and 14.18 ns on the full netlist, and the on-delay 3.68 ns, 3.75 ns and 3.75 ns.
+
+What makes the difference was found at ss_hot, 3.0 V, the point with the largest gap, on three-cycle runs from the same state, with the resistance of named nets taken out of the full netlist (their pieces joined into the label node) and of the reduced one. The figures are those of the second cycle.
+
+| netlist | off-delay (ns) | on-delay (ns) | mean VDC (V) |
+|---|---|---|---|
+| full rc | 14.00 | 3.75 | 2.978 |
+| full rc, driver nets without resistance | 13.73 | 3.70 | 2.984 |
+| full rc, comparator and offset nets without resistance | 13.81 | 3.75 | 2.981 |
+| full rc, every inner net without resistance | 13.47 | 3.68 | 2.990 |
+| full rc, vac1, vac2, vdc and gnd without resistance | 13.42 | 3.68 | 3.025 |
+| reduced, six nets (before) | 12.97 | 3.68 | 3.006 |
+| reduced, 33 nets, capacitance on the label nodes | 13.35 | 3.75 | 2.996 |
+| reduced, 33 nets (after) | 13.35 | 3.75 | 2.996 |
+| reduced, 33 nets, no finger merged | 13.34 | 3.75 | 2.996 |
+| signoff's full rc netlist reduced by `post/reduce.py` as the netlist signed off is | 13.84 | 3.76 | 2.978 |
+
+The inner nets add 0.53 ns to the full netlist's off-delay, the driver's 0.27 ns and the comparator's and offset devices' 0.19 ns, and 0.07 ns to its on-delay; the reduced netlist takes 0.38 ns and 0.07 ns of that. The merging is not what is left: the same 33 nets with no finger merged read as the netlist signed off within 0.01 ns. Nor is the reduction: signoff's own full netlist, reduced by `post/reduce.py` with the same options (its capacitance taken as the lumped copy and as the shape), reads within 0.16 ns of the off-delay and 1 mV of VDC of the full netlist. What is left is the extraction itself. Magic's network in `layout/resistance.tcl` has 304,059 resistors, every contact and via cut one of them; signoff's has 24,568, and its script, which makes every label a port (`port makeall`) before it extracts, writes 304,038 on its own flattened GDS without that command. The paths from a label to the small devices come out 4 ohm to 9 ohm higher in signoff's network, while those to the power arrays agree within 0.002 ohm: from the gnd pin to the sources of each driver's last stage 30.8 ohm against 24.5 ohm, from gn1 to the driver's drains 17.1 ohm and 21.2 ohm against 12.8 ohm and 16.9 ohm, from gnd to the MIM capacitor 23.0 ohm against 14.4 ohm. The inner nets' own paths agree within 2 ohm. The same command in `layout/resistance.tcl` made Magic stop on a segmentation fault after its warnings that the cell adiode's port labels, flattened, short to each other and to gnd (the block ties s_block to gnd), so no extraction of the project's with it was run. Where the capacitance of the inner nets sits changes the off-delay by up to 0.5 ns at ss_hot, 1.8 V (30 cycles: -17.01 ns on the label nodes, -17.57 ns over two kept nodes, -17.46 ns over four, -17.53 ns over every kept node), but it moves it away from the full netlist's -15.08 ns as often as toward it.
+
+Three forms were tried to close the gap: the six nets with the capacitance on the label nodes (before), the 33 nets with the capacitance on the label nodes, and the same with the capacitance laid over two or four kept nodes (after); a fourth, with no finger merged, changed nothing and ran past the bench's 15 minutes for 30 cycles. What limits the netlist signed off is the difference between Magic's two networks of the same wiring, which lies in the paths through the contacts of the small devices and the gnd and gate straps to them, not in the reduction.
+
+Capacitance-only figures are not the block's figures: with capacitance only, from the states of that netlist, the block read PCE 78.0 % at tt, 3.0 V on the layout before the cell adiode.
 
 ## Gate delay
 

@@ -24,7 +24,7 @@ The top cell names the power NMOS gates gn1 and gn2 and the bias line vbp.
 | MP1, MP2 | 50 | 0.5 | 120 | 6000 each |
 | MN1, MN2 | 50 | 0.5 | 22 | 1100 each |
 
-The power devices are drawn with 50 um fingers, which keeps the gate delay of a finger contacted at both ends near 0.05 ns (`doc/layout.md`). Magic extracts one device per finger, 359 devices in all, of which 284 are power fingers (142 on each side), and the netlist that is signed off merges each array into one device with wire resistance on its nets, 55 devices in all (`doc/layout.md`). The sweeps below were run with 50 um fingers of the same total width.
+The power devices are drawn with 50 um fingers, which keeps the gate delay of a finger contacted at both ends near 0.05 ns (`doc/layout.md`). Magic extracts one device per finger, 359 devices in all, of which 284 are power fingers (142 on each side), and the netlist that is signed off merges each array into one device with wire resistance on its nets, 63 devices in all (`doc/layout.md`). The sweeps below were run with 50 um fingers of the same total width.
 
 ### Comparator
 
@@ -138,19 +138,21 @@ Delays run from vac crossing 0 V to the gate crossing vdc/2. The gate pulses exa
 
 ### Extracted block
 
-The sign-off runs the power bench on the block extracted from its layout with wire resistance on the power, gate and sense nets (`make extracted`, `doc/layout.md`), from states stored on the same netlist (`make oppoint`). The figures are from the power bench's log of each condition in `signoff run signoff/rectifier.toml`. At 500 ohm:
+The sign-off runs the power bench on the block extracted from its layout with wire resistance on the power, gate and sense nets and on the inner nets of the bias and of each active diode (`make extracted`, `doc/layout.md`), from states stored on the same netlist (`make oppoint`). The figures are from the power bench's log of each condition in `signoff run signoff/rectifier.toml`. At 500 ohm:
 
 | figure | tt, 3.0 V | ss_hot, 3.0 V | ff_cold, 3.0 V | ss_hot, 1.8 V |
 |---|---|---|---|---|
-| PCE (%) | 76.0 | 67.7 | 80.9 | 50.3 |
-| VCR | 0.822 | 0.788 | 0.851 | 0.702 |
-| reverse current (mA) | 52.6 | 61.8 | 46.3 | 41.6 |
-| off-delay, signed (ns) | 6.2 | 7.8 | 5.3 | 13.6 |
-| on-delay, signed (ns) | 4.0 | 4.7 | 3.4 | 7.1 |
-| control current (uA) | 74.4 | 69.5 | 79.8 | 63.9 |
-| ripple (mV) | 173 | 202 | 154 | 149 |
+| PCE (%) | 64.3 | 48.7 | 73.8 | 28.6 |
+| VCR | 0.800 | 0.756 | 0.833 | 0.655 |
+| reverse current (mA) | 75.6 | 93.1 | 64.0 | 51.4 |
+| off-delay, signed (ns) | 9.7 | 13.8 | 7.9 | -19.3 |
+| on-delay, signed (ns) | 3.3 | 3.7 | 2.9 | 5.5 |
+| control current (uA) | 86.9 | 84.7 | 91.4 | 72.8 |
+| ripple (mV) | 261 | 345 | 215 | 259 |
 
-With capacitance only, from the states of that netlist, PCE read 78.0 %, 71.1 % and 82.7 % at 3.0 V.
+These are the power bench's figures in `signoff run signoff/rectifier.toml -j 6` on the block with the cell adiode, its offset devices held off, from the states that `make oppoint` made on the same netlist. At ss_hot and 1.8 V the off-delay is negative because MN turns off while its current is still far from zero. On the layout before the cell adiode, with resistance on the six power, gate and sense nets only, the table read PCE 76.0 %, 67.7 %, 80.9 % and 50.3 %.
+
+On that earlier layout, with capacitance only and from the states of that netlist, PCE read 78.0 %, 71.1 % and 82.7 % at 3.0 V.
 
 `study/wiring/loss.py` reruns a power run's deck with the drain current of each power device and every node of the wire resistors saved, and splits the loss over cycles 21 to 30. A device's channel loss is |v_ds| x |i_d| across its own terminals, the wiring loss is the power in the wire resistors, and the control power is vdc times the current into vctl. The contacts are each array's rms current squared times its drain and source contacts from their cut counts (0.110 ohm for one MN, 185 ohm per n+ cut, and 0.129 ohm for one MP, 585 ohm per p+ cut), and they are taken out of the wiring line. What remains is the gate drive and the rest of the driver supply.
 
@@ -172,7 +174,7 @@ python3 study/wiring/loss.py build/loss_tt/spec/power/tt_rl_500.0_vdd_3.0 --rl 5
 
 The wiring splits into 0.44 mW on vac1 and vac2, 0.20 mW on vdc, 0.27 mW on gnd and 0.16 mW on the MN gate nets at tt. The gate nets carry the poly of the fingers, so part of the gate drive shows up there. As a hand check, the rms current of MN1 (22.9 mA at tt) squared times the equal-split resistance from vac1 to MN1 (0.217 ohm) gives 0.114 mW, against 0.116 mW in the vac1 resistors while vac1 is below vdc/2 (1.8 % apart, 3.1 % at ss_hot). The branch of vac1 that feeds the MP2 gates adds 0.067 mW at tt.
 
-Note that the turn-off is late by 5 ns to 14 ns, so the reverse current and the loss in MN are well above the schematic's. The compensation loops have to cover these delays, so the range of the offset devices is sized from the extracted figures, not from the schematic's. The extracted comparator and driver are slower than the schematic's, because the schematic carries no junction area and none of the wiring.
+Note that the turn-off is late by 7.9 ns to 13.8 ns at 3.0 V, so the reverse current and the loss in MN are well above the schematic's. The compensation loops have to cover these delays, so the range of the offset devices is sized from the extracted figures, not from the schematic's. The extracted comparator and driver are slower than the schematic's, because the schematic carries no junction area and none of the wiring.
 
 ### Power device sizing
 

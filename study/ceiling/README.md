@@ -4,7 +4,7 @@ What the offset devices can reach before the OTAs exist: the extracted block wit
 
     make ceiling JOBS=4
 
-`make ceiling` draws `rectifier_ea`, a variant of the block whose offset controls (V_ea_off, V_ea_on, S_off, S_on and S_block of each side) are pins where the block ties them off (`cells/rectifier_ea.spice`, `layout/rectifier.tcl` with `VARIANT=ea`). It extracts and reduces it as `make extracted` does the block, with wire resistance on the same six nets, into `build/study/rc/rectifier_ea.spice`. Then `run.py` runs `signoff sim study/ceiling/ceiling.toml ceiling` once per point, each into its own folder under `build/ceiling`, and writes `ceiling.md` from their tables. `ceiling.toml` is read only by `signoff sim`, for its corner headers and the variant's netlist; it is not a sign-off configuration. The block is drawn from the same top cell and the same cell `adiode`, with a track for each control, so the two differ only by the block's ties (a metal3 strap and two vias at the vctl or gnd bus for each control) and the variant's pin labels.
+`make ceiling` draws `rectifier_ea`, a variant of the block whose offset controls (V_ea_off, V_ea_on, S_off, S_on and S_block of each side) are pins where the block ties them off (`cells/rectifier_ea.spice`, `layout/rectifier.tcl` with `VARIANT=ea`). It extracts and reduces it as `make extracted` does the block, with wire resistance on the same nets, into `build/study/rc/rectifier_ea.spice`. The table in `ceiling.md` was made at commit c29e800, when that extraction carried resistance on the six power, gate and sense nets only; the block's extraction now carries it on the bias's and each active diode's inner nets as well (`doc/layout.md`), and the table has not been rerun on that form. Then `run.py` runs `signoff sim study/ceiling/ceiling.toml ceiling` once per point, each into its own folder under `build/ceiling`, and writes `ceiling.md` from their tables. `ceiling.toml` is read only by `signoff sim`, for its corner headers and the variant's netlist; it is not a sign-off configuration. The block is drawn from the same top cell and the same cell `adiode`, with a track for each control, so the two differ only by the block's ties (a metal3 strap and two vias at the vctl or gnd bus for each control) and the variant's pin labels.
 
 ## One point
 
