@@ -111,7 +111,7 @@ ceiling: setup build/study/rc/rectifier_ea.spice
 
 # the netlist that is signed off against signoff's full rc extraction of the same layout (doc/layout.md),
 # outside CI: the power bench at each point on both, from the same stored states, and the differences
-# against the plan's tolerances. A full run takes about two hours of one core. A point is CORNER_VDD
+# against the plan's tolerances. A full run took about an hour of one core (57 min to 63 min, doc/layout.md). A point is CORNER_VDD
 RC_POINTS = tt_3 tt_1.8 ss_hot_1.8 ss_hot_3 ff_cold_3.3
 RC_MINUTES = 300
 RC_RUNS = build/rcfull/runs
