@@ -9,7 +9,7 @@ KAWLAY  = $(wildcard kawlay/*.tcl) $(wildcard layout/*.tcl)
 CELLS   = rectifier logic sample_hold
 SCHEMATICS = cells/rectifier.spice cells/rectifier_ea.spice cells/sample_hold.spice
 
-.PHONY: all setup layout extracted netlist signoff test unit oppoint wiring ceiling rc_compare rc_runs clean
+.PHONY: all setup layout extracted netlist signoff test unit oppoint startup wiring ceiling rc_compare rc_runs clean
 
 all: setup layout signoff
 
@@ -86,6 +86,10 @@ wiring: build/rc/rectifier_rc.spice
 
 oppoint: setup layout extracted
 	$(PYTHON) benches/collect_oppoint.py -j $(JOBS)
+
+# the full start-up from rest at every condition of the rows startup_*, which signoff run also judges
+startup: setup layout extracted
+	signoff sim signoff/rectifier.toml startup -j $(JOBS) --out build/startup
 
 # the ceiling study (study/ceiling/README.md), outside CI: the block's variant with
 # each side's offset controls as pins, extracted as the block is, and its runs

@@ -20,7 +20,7 @@ set loads {s_hold 60f s_on_sample 30f s_off 5f s_on 5f}
 
 set lines [list "* timing logic of one active diode" ".include \"[link::setting HEADER]\"" \
         ".include \"[link::setting NETLIST]\"" $bias \
-        "vvctl vctl 0 $vdd" "xbias vbp vctl 0 bias" \
+        "vvctl vctl 0 $vdd" "xbias vbp vctl 0 hold bias" \
         "vgn gn 0 pulse(0 $vdd $start $edge $edge $high $period)" \
         "vpull pull 0 $vdd" "rout pull out 100k" \
         "xdut gn out vbp vctl 0 s_block s_hold s_on_sample s_off s_on logic"]

@@ -48,7 +48,7 @@ XMN4 gn n3 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=4 ad=5.8 as=5.8 pd=
 * across xr1. it has two slow nodes (x and vbp) besides y, so y carries the
 * dominant pole xc1 and the zero of xr2, which is needed for phase margin.
 * the stack is a single gate-source voltage deep so that it runs from 1.8 V.
-.subckt bias vbp vctl gnd
+.subckt bias vbp vctl gnd hold
 XMP1 y vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
 XMP2 x vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
 XMP3 vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=2
@@ -60,6 +60,17 @@ XC1 z gnd sky130_fd_pr__cap_mim_m3_1 W=40 L=40 m=1
 
 * start-up leak into y
 XMP4 y gnd vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 m=1
+
+* hold is pulled to vctl by xr3 while the bias is off, and falls once the
+* current through xr1 nears its running value: xmn3 has eight times the w/l of
+* xmn1, so it sinks what xr3 passes only once x is close to the gate-source
+* voltage that the loop holds. hold holds both comparator outputs low, because
+* a comparator short of bias current latches its output high once vac dips
+* under gnd and turns its power nmos off far too late. while hold is high,
+* xmn4 pulls vbp down, which starts the bias within a few cycles
+XMN3 hold x gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1
+XR3 vctl hold gnd sky130_fd_pr__res_xhigh_po_0p35 L=150 m=1
+XMN4 vbp hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 m=1
 .ends bias
 
 * timing logic of one active diode, after Adaptive On/Off Delay-Compensated
@@ -160,8 +171,8 @@ Xdriver out gn vdc gnd gate_driver
 .subckt rectifier vac1 vac2 vdc vctl gnd
 Xpower vac1 vac2 vdc gn1 gn2 gnd power_stage
 * until the loops are placed, each side's offset devices are held off: v_ea at
-* vctl, both windows shut, s_block low
-Xdiode1 vac1 gn1 vbp vdc vctl gnd vctl vctl vctl vctl gnd adiode
-Xdiode2 vac2 gn2 vbp vdc vctl gnd vctl vctl vctl vctl gnd adiode
-Xbias vbp vctl gnd bias
+* vctl and both windows shut, and s_block is the bias's start-up hold
+Xdiode1 vac1 gn1 vbp vdc vctl gnd vctl vctl vctl vctl hold adiode
+Xdiode2 vac2 gn2 vbp vdc vctl gnd vctl vctl vctl vctl hold adiode
+Xbias vbp vctl gnd hold bias
 .ends rectifier

@@ -39,7 +39,7 @@ Findings of the first review
      - A peaking bias source rises 1.5 times at ss_hot and alone breaks the quiescent-current limit.
      - high
      - A threshold-referenced V_GS / R bias, Schmitt triggers after slow ramps, and the budget taken at ss_hot and 3.3 V.
-     - The bias is the threshold-referenced V_GS / R source of ``cells/rectifier.spice``. The row ``iq`` is met at every corner at 3.3 V and 500 ohm, worst 72.6 uA at ff_cold and 59.4 uA at ss_hot (``signoff run signoff/rectifier.toml``). Note that ngspice drops the temperature coefficients of the res_xhigh_po model (``doc/sizing.md``), so the flatness over temperature rests on a simulator that holds the resistor constant.
+     - The bias is the threshold-referenced V_GS / R source of ``cells/rectifier.spice``. The row ``iq`` is met at every corner at 3.3 V and 500 ohm, worst 99.6 uA at ff_cold and 89.7 uA at ss_hot (``signoff run signoff/rectifier.toml``). Note that ngspice drops the temperature coefficients of the res_xhigh_po model (``doc/sizing.md``), so the flatness over temperature rests on a simulator that holds the resistor constant.
    * - R6
      - The locked rows and faults implied about 80 minutes of CI on two cores.
      - high
@@ -149,6 +149,22 @@ The post steps, benches and tests were read in full and probed with synthetic wa
      - The review said the VDC cases sit just inside and just past 10 mV in both directions, but neither had a case at -9.8 mV. The sizing report gave a finger count of another finger width.
      - fixed in the tests and documents
      - ``tests/test_post.py`` has -9.8 mV for mean VDC and drift. ``doc/sizing.md`` gives 284 power fingers, 142 on each side, as in the extraction of ``make extracted`` of the 50 um layout.
+
+Finding of the start-up bench
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 40
+
+   * - id
+     - failing case
+     - status
+     - covered by
+   * - S1
+     - From rest, comparators without bias current latched both gates high, and VDC stayed near 1.1 V.
+     - fixed
+     - The bias's hold ties S_block high until the bias runs. The rows ``startup_*`` start the block from rest (``make startup``).
 
 Findings of the review of the control cells and the on edge
 -----------------------------------------------------------

@@ -36,8 +36,8 @@ foreach part [list [file join $root cells rectifier.spice] [file join $root cell
 close $handle
 
 # each offset control of the top cell, the adiode port it is on and what the
-# block ties it to
-set ties {v_ea_off vctl v_ea_on vctl s_off vctl s_on vctl s_block gnd}
+# block ties it to; s_block takes the bias's start-up hold
+set ties {v_ea_off vctl v_ea_on vctl s_off vctl s_on vctl s_block hold}
 
 # array parameters from a power device of the schematic: units of at most 36
 # fingers, an even count each
@@ -175,6 +175,8 @@ proc draw {top schematic} {
     set bus_gnd [expr {$gate_lines + 3.7}]
     set bus_vbp [expr {$gate_lines + 5.7}]
     set bus_vctl [expr {$gate_lines + 7.7}]
+    set bus_hold [expr {$gate_lines + 9.7}]
+    set buses [dict create gnd $bus_gnd vctl $bus_vctl hold $bus_hold]
     set control_x0 [expr {$mp_x0 + 4.0}]
     set join_x [expr {$mp_x0 + 2.0}]
 
@@ -185,7 +187,7 @@ proc draw {top schematic} {
     # lines
     set extend [list gn1 $join_x vac1 $join_x gnd $join_x gnd $bus_gnd vctl $bus_vctl vbp $bus_vbp]
     foreach {port net} $::ties {
-        lappend extend ${port}1 [expr {$net eq "gnd" ? $bus_gnd : $bus_vctl}]
+        lappend extend ${port}1 [dict get $buses $net]
     }
     lassign [draw_adiode $devices $schematic $control_x0 [expr {$strip_y0 + 1.0}] \
             [dict create order {gn1 gnd vac1} wide $wide extend $extend gap 2.9]] ctl1 ports
@@ -206,12 +208,12 @@ proc draw {top schematic} {
         }
     }
     set bias [place::group $bias_lower $bias_upper $control_x0 [expr {$ctl1_y1 + 2.0}] \
-            [dict create order {gnd vctl vbp} wide $wide extend [list gnd $bus_gnd vctl $bus_vctl vbp $bus_vbp]]]
+            [dict create order {gnd vctl vbp} wide $wide extend [list gnd $bus_gnd vctl $bus_vctl vbp $bus_vbp hold $bus_hold]]]
     lassign [dict get $bias bbox] - - bias_x1 bias_y1
     # the bias's inner nets by name, at each track's left end: the benches store and restore them with
     # the bias line, because a bias left to its operating point at a restart starts some tens of mV off
-    # its running value (benches/README.md)
-    foreach {net name} {Xbias/x bias_x Xbias/y bias_y Xbias/z bias_z} {
+    # its running value (benches/README.md); hold is named for the start-up bench's probes
+    foreach {net name} {Xbias/x bias_x Xbias/y bias_y Xbias/z bias_z hold hold} {
         lassign [dict get $bias tracks $net] ty -
         lassign [wire::spans $net] xl -
         floor::label $name metal4 [expr {$xl - 0.25}] [expr {$ty - 0.2}] [expr {$xl + 0.25}] [expr {$ty + 0.2}]
@@ -251,17 +253,26 @@ proc draw {top schematic} {
     }
 
     # the block ties each side's offset controls: V_ea and the switch phases to
-    # vctl at the vctl bus, S_block to gnd at the gnd bus
+    # vctl at the vctl bus, S_block to the bias's hold on a bus of its own
     if {$top eq "rectifier"} {
         foreach side {1 2} group [list $ctl1 $ctl2] {
             foreach {port net} $::ties {
-                set x [expr {$net eq "gnd" ? $bus_gnd : $bus_vctl}]
+                if {$net eq "hold"} {
+                    continue
+                }
+                set x [dict get $buses $net]
                 lassign [dict get $group tracks $port$side] ya
                 lassign [dict get $group tracks $net] yb
                 floor::line $x $ya $yb 0.5
                 wire::via3 $x $ya
                 wire::via3 $x $yb
             }
+        }
+        set ys [list [lindex [dict get $ctl1 tracks s_block1] 0] [lindex [dict get $bias tracks hold] 0] \
+                [lindex [dict get $ctl2 tracks s_block2] 0]]
+        floor::line $bus_hold [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
+        foreach y $ys {
+            wire::via3 $bus_hold $y
         }
     }
     foreach right [list $ctl1_x1 $bias_x1 $ctl2_x1] {
@@ -279,7 +290,7 @@ proc draw {top schematic} {
     lassign [floor::size $mn2_params] - mn2_height
     set mn2 [floor::array $mn2_params 0 [expr {$height - $mn2_height}]]
     lassign [dict get $mn2 bbox] - mn2_y0 - -
-    set width [expr {max($mp_x1, $mp2_x1, $bus_vctl + 2.0)}]
+    set width [expr {max($mp_x1, $mp2_x1, $bus_hold + 2.0)}]
 
     lassign [dict get $mn1 core] mn_core_x0 mn1_core_y0 mn_core_x1 mn1_core_y1
     lassign [dict get $mn2 core] - mn2_core_y0 - mn2_core_y1

@@ -35,7 +35,7 @@ def trip(tmp_path, name, edge, ea_off=3.0, ea_on=3.0, s_on=3.0):
 .include "{CELLS}"
 vdd vdc 0 3.0
 vctl vctl 0 3.0
-xb vbp vctl 0 bias
+xb vbp vctl 0 hold bias
 vac vac 0 0
 veaoff eaoff 0 {ea_off}
 veaon eaon 0 {ea_on}

@@ -102,7 +102,7 @@ def run(deck):
 def deck(corner, vdd, body, out, extra=""):
     source, t1, t4 = vac_source(vdd)
     return "\n".join([f"* edge probe {corner} {vdd}", header(corner), f'.include "{CELLS}"', f'.include "{WINDOW}"',
-                      first_driver(), f"vdd vdc 0 {vdd}", f"vctl vctl 0 {vdd}", "xb vbp vctl 0 bias", source, LOAD,
+                      first_driver(), f"vdd vdc 0 {vdd}", f"vctl vctl 0 {vdd}", "xb vbp vctl 0 hold bias", source, LOAD,
                       body, f".tran 0.01n {t4}", ".control", "set num_threads=1", "run", measures(vdd, t1, out),
                       extra, "quit", ".endc", ".end"])
 

@@ -152,7 +152,7 @@ def main():
 
         t1 = 20e-9 + (vdd + 0.3) / SLOPE
         common = [f'.include "{header}"', f'.include "{netlist}"', bias, f"vdd vdc 0 {vdd}", f"vctl vctl 0 {vdd}",
-                  f"vctd vctl vctd 0", "xb vbp vctl 0 bias",
+                  f"vctd vctl vctd 0", "xb vbp vctl 0 hold bias",
                   "xd vac gn vbp vdc vctd 0 vctd vctd vctd vctd 0 adiode",
                   f"XMN vac gn 0 0 {NFET} W=50 L=0.5 m=22 ad=14.5 as=14.5 pd=100.58 ps=100.58"]
         edge = "\n".join(["* on edge"] + common + [

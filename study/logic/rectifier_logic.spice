@@ -14,7 +14,7 @@ XMB out block gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1
 Xpower vac1 vac2 vdc gn1 gn2 gnd power_stage
 Xdiode1 vac1 gn1 out1 block1 inject1 vbp vdc vctl gnd adiode_block
 Xdiode2 vac2 gn2 out2 block2 inject2 vbp vdc vctl gnd adiode_block
-Xbias vbp vctl gnd bias
+Xbias vbp vctl gnd hold bias
 
 * analog to logic at half the supply
 egate_mid gate_mid gnd vdc gnd 0.5

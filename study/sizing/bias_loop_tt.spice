@@ -11,6 +11,9 @@ XR1 x 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=50 m=1
 XR2 y z 0 sky130_fd_pr__res_xhigh_po_1p41 L=3 m=1
 XC1 z 0 sky130_fd_pr__cap_mim_m3_1 W=40 L=40 m=1
 XMP4 y 0 vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 m=1
+XMN3 hold x 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 m=1
+XR3 vctl hold 0 sky130_fd_pr__res_xhigh_po_0p35 L=150 m=1
+XMN4 vbp hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 m=1
 XMN2load drain y 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 m=1
 Vdrain drain 0 1
 

@@ -1,7 +1,7 @@
 bias current over temperature and supply at ss_hot
 .include corner_ss_hot.spice
 .include ../../cells/rectifier.spice
-Xbias vbp vctl 0 bias
+Xbias vbp vctl 0 hold bias
 
 * one comparator branch as the load
 XMPload load vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=3

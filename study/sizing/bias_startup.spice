@@ -1,7 +1,7 @@
 bias start-up and settling at tt, supply ramped to 1.8 V in 2 us
 .include corner_tt.spice
 .include ../../cells/rectifier.spice
-Xbias vbp vctl 0 bias
+Xbias vbp vctl 0 hold bias
 
 * the loads of both comparators
 XMPload load vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=12

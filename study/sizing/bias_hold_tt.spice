@@ -1,0 +1,3 @@
+* start-up hold of the bias at tt
+.include corner_tt.spice
+.include bias_hold.spice

@@ -13,7 +13,7 @@ Two commands do everything on a fresh machine, from the repository's root. Both 
 
 CI runs `bash .ci/run`, which is `make test` followed by the list of open items.
 
-`make oppoint` renews the stored starting states of the benches (see `benches/README.md`). It has to be rerun after any change that moves the block's operating point, and took about 110 minutes on eight cores for the present netlist, restarting from the states of the netlist before it, with one key run a second time from its best state. `make ceiling` runs the ceiling study of the active diode (`study/ceiling/README.md`), outside CI. `make rc_compare` runs the power bench at five points on the netlist that is signed off and on signoff's full rc extraction of the same layout, from the same stored states, and fails where they differ by more than the plan's tolerances (`doc/layout.md`); it is outside CI, because each full run took about an hour of one core (57 min to 63 min).
+`make oppoint` renews the stored starting states of the benches (see `benches/README.md`). It has to be rerun after any change that moves the block's operating point, and took about 150 minutes on seven cores for the present netlist, restarting from the states of the netlist before it, with one key (tt, 1.8 V, 2 kohm) run a second time from its first trim pass after a regulated pass stalled ngspice. `make startup` starts the block from rest on the link at every corner, VDC and load of the start-up rows, and once from a drop-out of the primary (`benches/README.md`); `signoff run` judges the same runs. `make ceiling` runs the ceiling study of the active diode (`study/ceiling/README.md`), outside CI. `make rc_compare` runs the power bench at five points on the netlist that is signed off and on signoff's full rc extraction of the same layout, from the same stored states, and fails where they differ by more than the plan's tolerances (`doc/layout.md`); it is outside CI, because each full run took about an hour of one core (57 min to 63 min).
 
 The sizing of the block and its simulated figures are in `doc/sizing.md`, its layout with the wiring resistance, gate delay and current density in `doc/layout.md`, the timing logic and the sampling paths in `doc/timing.md`, the active diode, its offset devices and the ceiling study in `doc/loops.md`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`. The rectifier is signed off on its own extraction with wire resistance on the power, gate and sense nets and on the inner nets of the bias and of each active diode, `build/rc/rectifier.spice`, which `make extracted` builds from the GDS (Magic, then `post/reduce.py`). `make wiring` extracts the power nets at the high-resistance corner and prints the resistance from each pin to the devices on it.
 

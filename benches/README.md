@@ -35,7 +35,7 @@ A 30-cycle run from rest reads PCE about 20 points low, so every short bench sta
 
 The `oppoint` bench makes one state. Where `oppoint.csv` already holds a state of the key, it restarts from that state at its stored amplitude with the present C2. Otherwise it starts the link from rest with the output precharged, regulates the primary amplitude with a behavioural integrator on the VDC error for 160 cycles, and runs 60 more at the frozen amplitude. Trim passes of 240 cycles then restart from the last state with a corrected amplitude (secant on the settled mean VDC) until the state is settled. A restart rings: at tt, 3.0 V and 500 ohm, at a fixed amplitude within 0.1 mV of its value, VDC swung by about 2 mV with a period of about 80 cycles, and its ten-cycle means came within 0.5 mV of each other only after about 200 cycles, so passes of 80 cycles, as there were, did not settle that key on the block with offset devices in six passes. A state more than 20 mV off or drifting by more than 2 mV is given a regulated pass instead: 360 cycles from the last state with an integrator of 2e4 V/s per volt on the amplitude and a damping term until cycle 280, and the amplitude fixed after it, because a secant on the mean of a ringing pass overshoots and each new amplitude excites the envelope mode below again. A regulated pass counts as a trim pass.
 
-The block with its offsets held off and the link have an envelope mode of 110 to 125 cycles, which some keys hardly damp. Fixed-amplitude runs of 1200 cycles from unsettled states (`build/seed`, not kept), fitted from cycle 300 on with a damped cosine of the five-cycle means of VDC: at ss_hot and 3.3 V it decays with a time constant of 66 cycles (500 ohm), at ss_hot and 3.0 V with 880 to 1070 cycles (500 ohm, at 0.6575 V and 0.6590 V of primary) and 685 cycles (2 kohm), and at tt, 1.8 V and 2 kohm it does not decay: the ten-cycle means swing between 1.773 V and 1.829 V over cycles 1075 to 1200 at 0.3368 V of primary. Regulated passes of 300 cycles from the ends of those runs (`build/seed/ctl`, not kept): the start-up's integrator (5e4) alone drove the swing at ss_hot, 3.0 V and 500 ohm from 0.1 V to 1.4 V, and took tt, 1.8 V and 2 kohm into the dead state at 1.0 V (`doc/loops.md`). A damping term, the rate of change of VDC through low-pass poles times a time constant taken off the amplitude, holds the mode down: with 1e-7 s and the integrator at 2e4, ss_hot, 3.0 V and 500 ohm ended within 0.3 mV of its VDC with 0.01 mV of drift while the term was on; 2e-7 s with 1e4 ended 1.4 mV drifting, and 1e-6 s to 2e-6 s slowed the pair into a swing of 300 cycles or more, which the integrator did not damp. The 27 MHz ripple left in the term acts as an amplitude offset, and the state must hold once the term is gone: through two 1.5 MHz poles it put 20 mV peak to peak on the amplitude, and the amplitude the integrator settled on (0.6527 V) was 0.4 % short of the one it settled on through three 1 MHz poles (0.6553 V), with which VDC held within 1 mV over the 80 cycles after a freeze in the same run; in `make oppoint`, through three 1 MHz poles, VDC still fell 1.5 mV in the 60 cycles after the freeze at ss_hot and 3.0 V on both loads; the bench uses four. A key that has once needed a regulated pass is given regulated passes from then on, because secant trims after one, 1.3 mV and 1.9 mV off, drifted by 0.7 mV to 4.6 mV at ss_hot and 3.0 V. After the freeze VDC moves on by a few mV that the integrator does not see, about the same from pass to pass: on the netlist with resistance on the inner nets, five regulated passes at ss_hot, 3.3 V and 2 kohm toward 3.3 V all ended 1.9 mV to 2.9 mV high. A regulated pass after a regulated pass therefore aims as far the other way as the last one missed, by at most 20 mV (`link::next_target`, tests in `tests/test_link_restore.py`). `link::regulated` takes the damping as its last argument; the start-up and the ceiling study run without it. A state is settled when the mean VDC over its last ten cycles is within 1 mV of the target and within 0.5 mV of the mean of the ten cycles before. A key that is not settled after six trim passes fails, and no looser state is kept. The rule is coded in `post/oppoint.py`, the table keeps both figures of every state, and `tests/test_tables.py` checks each row against the rule. Restarting from a stored state saves the 220-cycle start-up, which is most of the time on the extracted block.
+The block with its offsets held off and the link have an envelope mode of 110 to 125 cycles, which some keys hardly damp. Fixed-amplitude runs of 1200 cycles from unsettled states (`build/seed`, not kept), fitted from cycle 300 on with a damped cosine of the five-cycle means of VDC: at ss_hot and 3.3 V it decays with a time constant of 66 cycles (500 ohm), at ss_hot and 3.0 V with 880 to 1070 cycles (500 ohm, at 0.6575 V and 0.6590 V of primary) and 685 cycles (2 kohm), and at tt, 1.8 V and 2 kohm it does not decay: the ten-cycle means swing between 1.773 V and 1.829 V over cycles 1075 to 1200 at 0.3368 V of primary. Regulated passes of 300 cycles from the ends of those runs (`build/seed/ctl`, not kept): the start-up's integrator (5e4) alone drove the swing at ss_hot, 3.0 V and 500 ohm from 0.1 V to 1.4 V, and took tt, 1.8 V and 2 kohm on the block before its start-up hold into a state at 1.0 V with both gates held high. A damping term, the rate of change of VDC through low-pass poles times a time constant taken off the amplitude, holds the mode down: with 1e-7 s and the integrator at 2e4, ss_hot, 3.0 V and 500 ohm ended within 0.3 mV of its VDC with 0.01 mV of drift while the term was on; 2e-7 s with 1e4 ended 1.4 mV drifting, and 1e-6 s to 2e-6 s slowed the pair into a swing of 300 cycles or more, which the integrator did not damp. The 27 MHz ripple left in the term acts as an amplitude offset, and the state must hold once the term is gone: through two 1.5 MHz poles it put 20 mV peak to peak on the amplitude, and the amplitude the integrator settled on (0.6527 V) was 0.4 % short of the one it settled on through three 1 MHz poles (0.6553 V), with which VDC held within 1 mV over the 80 cycles after a freeze in the same run; in `make oppoint`, through three 1 MHz poles, VDC still fell 1.5 mV in the 60 cycles after the freeze at ss_hot and 3.0 V on both loads; the bench uses four. A key that has once needed a regulated pass is given regulated passes from then on, because secant trims after one, 1.3 mV and 1.9 mV off, drifted by 0.7 mV to 4.6 mV at ss_hot and 3.0 V. After the freeze VDC moves on by a few mV that the integrator does not see, about the same from pass to pass: on the netlist with resistance on the inner nets, five regulated passes at ss_hot, 3.3 V and 2 kohm toward 3.3 V all ended 1.9 mV to 2.9 mV high. A regulated pass after a regulated pass therefore aims as far the other way as the last one missed, by at most 20 mV (`link::next_target`, tests in `tests/test_link_restore.py`). `link::regulated` takes the damping as its last argument; the start-up and the ceiling study run without it. A state is settled when the mean VDC over its last ten cycles is within 1 mV of the target and within 0.5 mV of the mean of the ten cycles before. A key that is not settled after six trim passes fails, and no looser state is kept. The rule is coded in `post/oppoint.py`, the table keeps both figures of every state, and `tests/test_tables.py` checks each row against the rule. Restarting from a stored state saves the 220-cycle start-up, which is most of the time on the extracted block.
 
 A restored run sets the node voltages by `.ic` without `uic`. The extracted bias had other operating points, which the operating point of a restored run found from some states: with about 1.8 mA in the control circuits (from the 50 um layout, which then ran 30 cycles 35 mV low; at tt and 3.3 V on this block, 1.85 mA with the bias line at 0.13 V), and, once the active diode gained its offset devices, by its first direct iteration with the bias line at 2.62 V, vdc at 3.11 V and -1.35 mA through vq (tt, 3.0 V and 500 ohm, after which VDC fell to 1.1 V). Both had the joint between the two drawn segments of the bias's 50 um resistor near 1e14 V: the kit's voltage coefficient turns a segment's resistance negative at a few hundred volts across it, and that joint touches nothing else. An operating point of the block alone with vac held at 2.77 V and vdc at 3.23 V finds the 1.85 mA solution on the two-segment netlist from a bias line of 3.0 V, and neither solution from any of the bias lines 2.62 V, 3.0 V, 3.1 V, 0 V and -1 V once `post/reduce.py` joins the segments into one device, as LVS does (build/diag/bias, not committed). The decks set `.option noopiter`, which goes straight to gmin stepping, as they did when the states were made. A restored run holds the bias line and the bias's inner nets by `.ic` at their stored values. The bias line alone, given as a `.nodeset`, left the bias to its operating point at the stored VDC, which started 30 mV to 50 mV under its running value (ss_hot, 3.0 V, 500 ohm and tt, 1.8 V, 2 kohm), because the line follows the 300 mV ripple of vctl through the bias's own poles and not its DC value. At ss_hot, 3.0 V and 500 ohm, restarted at cycle 100 of a fixed-amplitude run, the ten-cycle means of VDC ran 12 mV to 17 mV under those of the run itself with the `.nodeset`, and 1.4 mV to 2.7 mV under them with the four nets held (`build/seed/rst`, not kept); at that point the envelope mode below carries such a start on for hundreds of cycles. A row without the inner nets, made before they were stored, is restored with the `.nodeset` alone; a row with only some of them, or with one that is not a number, is refused. `post/oppoint.py` still refuses a state whose iq is outside 0 uA to 1000 uA, which only such a solution reaches. Holding the bias line alone by `.ic`, without its inner nets, was tried and dropped: the stored line sits about 40 mV above the bias's own DC value at that instant, and let go at t = 0 it fell to 0.1 V within a nanosecond and VDC jumped about 100 mV (tt, 1.8 V and 500 ohm: ten-cycle means +106 mV, +86 mV, +34 mV and -9 mV from the row's VDC over 40 cycles, against -4.8 mV, -3.7 mV, -1.2 mV and +0.8 mV with the nodeset). A state without the bias line is refused by the power bench. The oppoint bench restarts from an older row with vctl - 1.36 V, the schematic's bias line at tt. Each inductor current is set by a current source across the inductor that falls to zero 10 ps after t = 0; the source across L2 also carries the current that R_s2 draws in the operating point. A 1 ps fall stopped ngspice on a too-small step at three ss_hot keys. The inductor voltages jump at t = 0, so the decks integrate with gear, and the states hold only for the step they were made with (`link::maxstep`).
 
@@ -66,6 +66,27 @@ The current zero of the off-delay is found by extending a line fitted to the dra
 Each side must give exactly one off-delay and one on-delay in each measured cycle. A side whose gate stops switching, or falls twice in a cycle, makes `off_delay_ns` nan (and `on_delay_ns` as well when no gate edge lies within a quarter period of a vac fall), so the worst delay can't come from the other side alone, and a nan fails its row.
 
 Input cycles are counted from the start of the run, which is a rising zero crossing of v(vac1, vac2), and the pulse windows are the measured cycles themselves, 20 to 30 periods from the start. The diodes conduct only while the differential input exceeds VDC, so no gate turns on near a crossing. At tt, 3.0 V and 500 ohm gn2 rises at 0.18 of the period and falls at 0.36, and gn1 rises at 0.69 and falls at 0.86 (`signoff sim signoff/rectifier.toml power --corner tt --at vdd=3.0 --at rl=500`). A boundary a quarter period later would sit 5 ns after the turn-on of gn2, and one a quarter earlier inside the conduction of gn1.
+
+## Start-up bench
+
+`startup.tcl` starts the block from rest on the link, as the implant does when it comes into the field. No node has an initial condition, so VDC and every inner node start at 0 V, and the primary is a sine at the amplitude of the key's stored running state (`oppoint.csv`), from its zero at t = 0. The run lasts 250 cycles with a step of at most 300 ps, and the end figures are taken over its last ten cycles. `make startup` runs it at every condition of its rows.
+
+With `dropout` set (a count of cycles, as an `at` entry of the row), the run starts from the stored state instead, cuts the primary at the end of cycle 10, turns it back on after `dropout` cycles at the phase it would have had, and then runs 250 cycles.
+
+| figure | definition |
+|---|---|
+| vdc_end_v | mean VDC over the last ten cycles |
+| vdc_end_error_pct | magnitude of vdc_end_v less the stored state's mean VDC, over the latter |
+| pulses_end | rising vdc/2 crossings of a gate in each of the last ten cycles, both sides, the count furthest from one |
+| switching_cycle | first cycle from which both gates pulse once in every cycle to the end; nan if the last cycle has no such pulse |
+| vdc_peak_v, vac_peak_v | highest VDC, and highest voltage of either pin, over the whole run |
+| vac_low_v | lowest voltage of either pin |
+| peak_v | the higher of vdc_peak_v and vac_peak_v |
+| vdc_back_v | VDC where the primary returns (drop-out runs only) |
+
+A start from rest has no rising zero crossing of v(vac1, vac2) at t = 0, so the cycles are counted on a grid whose phase is the rising zero crossing of the fundamental of v(vac1, vac2) over the last ten cycles, cycle 1 being the one that starts within half a period of t = 0. The fundamental is used because a block that shorts its pins crosses 0 V several times a cycle. The post step fails when that fundamental is under 1 mV, when the run ends before its last cycle, or when a vector is missing.
+
+The rows `startup_pulses`, `startup_vdc` and `startup_rating` of `signoff/rectifier.toml` hold one pulse per cycle, the end VDC within 10 % of the stored state and the peaks within the 5.5 V rating of the g5v0d10v5 devices at every corner, 1.8 V, 3.0 V and 3.3 V, 500 ohm and 2 kohm. `startup_dropout_pulses` and `startup_dropout_vdc` hold the first two after a drop-out of 40 cycles at tt, 3.0 V and 500 ohm. `tests/test_startup.py` checks the post step on synthetic waveforms.
 
 ## Wiring bench
 

@@ -16,7 +16,7 @@ Each power array sits in a corner, beside the two pins that it carries, and each
 
 MN1 and MN2 fill the left column with their fingers along x. Their sources go up (or down) on a solid metal5 plate into the gnd block, metal4 and metal5 joined by a via4 array, which runs between them along the left edge. Their drains go across on the holed metal4 plate to the junction with MP, where a via4 array joins it to MP's metal5 drain plate. MP1 and MP2 fill the right column with their fingers along y. Their drains are on metal5, their sources on metal4 run to a band along the array's inner edge, where via4 joins them to the metal5 that covers the whole strip between the arrays. That metal5 is vdc. It feeds the gate drivers through via4 on their vdc tracks and carries the vdc pin.
 
-The strip holds the control groups, one over the other: the active diode of side 1 (driver row, channel, comparator row), the bias, and the active diode of side 2 (comparator row, channel, driver row). Each group is placed and wired by `place::group`, with its own channel of metal4 tracks. The groups meet through three metal3 buses at the strip's right end (vctl, vbp, and the bias's gnd to side 1).
+The strip holds the control groups, one over the other: the active diode of side 1 (driver row, channel, comparator row), the bias, and the active diode of side 2 (comparator row, channel, driver row). Each group is placed and wired by `place::group`, with its own channel of metal4 tracks. The groups meet through four metal3 buses at the strip's right end (vctl, vbp, the bias's gnd to side 1, and the bias's start-up hold to each side's S_block).
 
 Each MN's nearest edge to its group carries the gate strap and two sense taps, a drain bus and a source bus carried out past the strap on metal2. Three metal3 lines, the gate (2 um), the source sense (2 um) and the drain sense (0.8 um), rise from them and step across to the group's tracks in order, so that no line crosses another. Only the sense taps connect the group to its MN's drain and source, so each comparator sees vac and gnd at its own MN's busses, on wires that carry no power current. The group's gnd, and the bias's through it, returns to gnd there and nowhere else.
 
@@ -176,7 +176,7 @@ What makes the difference was found at ss_hot, 3.0 V, the point with the largest
 | reduced, 33 nets, no finger merged | 13.34 | 3.75 | 2.996 |
 | signoff's full rc netlist reduced by `post/reduce.py` as the netlist signed off is | 13.84 | 3.76 | 2.978 |
 
-The inner nets add 0.53 ns to the full netlist's off-delay, the driver's 0.27 ns and the comparator's and offset devices' 0.19 ns, and 0.07 ns to its on-delay; the reduced netlist takes 0.38 ns and 0.07 ns of that. The merging is not what is left: the same 33 nets with no finger merged read as the netlist signed off within 0.01 ns. Nor is the reduction: signoff's own full netlist, reduced by `post/reduce.py` with the same options (its capacitance taken as the lumped copy and as the shape), reads within 0.16 ns of the off-delay and 1 mV of VDC of the full netlist. What is left is the extraction itself. Magic's network in `layout/resistance.tcl` has 304,059 resistors, every contact and via cut one of them; signoff's has 24,568, and its script, which makes every label a port (`port makeall`) before it extracts, writes 304,038 on its own flattened GDS without that command. The paths from a label to the small devices come out 4 ohm to 9 ohm higher in signoff's network, while those to the power arrays agree within 0.002 ohm: from the gnd pin to the sources of each driver's last stage 30.8 ohm against 24.5 ohm, from gn1 to the driver's drains 17.1 ohm and 21.2 ohm against 12.8 ohm and 16.9 ohm, from gnd to the MIM capacitor 23.0 ohm against 14.4 ohm. The inner nets' own paths agree within 2 ohm. The same command in `layout/resistance.tcl` made Magic stop on a segmentation fault after its warnings that the cell adiode's port labels, flattened, short to each other and to gnd (the block ties s_block to gnd), so no extraction of the project's with it was run. Where the capacitance of the inner nets sits changes the off-delay by up to 0.5 ns at ss_hot, 1.8 V (30 cycles: -17.01 ns on the label nodes, -17.57 ns over two kept nodes, -17.46 ns over four, -17.53 ns over every kept node), but it moves it away from the full netlist's -15.08 ns as often as toward it.
+The inner nets add 0.53 ns to the full netlist's off-delay, the driver's 0.27 ns and the comparator's and offset devices' 0.19 ns, and 0.07 ns to its on-delay; the reduced netlist takes 0.38 ns and 0.07 ns of that. The merging is not what is left: the same 33 nets with no finger merged read as the netlist signed off within 0.01 ns. Nor is the reduction: signoff's own full netlist, reduced by `post/reduce.py` with the same options (its capacitance taken as the lumped copy and as the shape), reads within 0.16 ns of the off-delay and 1 mV of VDC of the full netlist. What is left is the extraction itself. Magic's network in `layout/resistance.tcl` has 304,059 resistors, every contact and via cut one of them; signoff's has 24,568, and its script, which makes every label a port (`port makeall`) before it extracts, writes 304,038 on its own flattened GDS without that command. The paths from a label to the small devices come out 4 ohm to 9 ohm higher in signoff's network, while those to the power arrays agree within 0.002 ohm: from the gnd pin to the sources of each driver's last stage 30.8 ohm against 24.5 ohm, from gn1 to the driver's drains 17.1 ohm and 21.2 ohm against 12.8 ohm and 16.9 ohm, from gnd to the MIM capacitor 23.0 ohm against 14.4 ohm. The inner nets' own paths agree within 2 ohm. The same command in `layout/resistance.tcl` made Magic stop on a segmentation fault after its warnings that the cell adiode's port labels, flattened, short to each other and to gnd (the block tied s_block to gnd then), so no extraction of the project's with it was run. Where the capacitance of the inner nets sits changes the off-delay by up to 0.5 ns at ss_hot, 1.8 V (30 cycles: -17.01 ns on the label nodes, -17.57 ns over two kept nodes, -17.46 ns over four, -17.53 ns over every kept node), but it moves it away from the full netlist's -15.08 ns as often as toward it.
 
 Three forms were tried to close the gap: the six nets with the capacitance on the label nodes (before), the 33 nets with the capacitance on the label nodes, and the same with the capacitance laid over two or four kept nodes (after); a fourth, with no finger merged, changed nothing and ran past the bench's 15 minutes for 30 cycles. What limits the netlist signed off is the difference between Magic's two networks of the same wiring, which lies in the paths through the contacts of the small devices and the gnd and gate straps to them, not in the reduction.
 

@@ -181,13 +181,13 @@ The on-delay fell by 0.5 ns to 1.7 ns at every point. The off-delay rose by 2.1 
 
 ## Making the stored states of this block
 
-All 21 keys are settled on this block (`benches/oppoint.csv`): `python3 benches/collect_oppoint.py -j 7 --passes 1` measured the input capacitance at tt, 3.0 V and 500 ohm (87.666 pF with C2 made from 88.073 pF, within the 0.5 pF rule, so C2 is now made from 87.666 pF, 371.534 pF) and settled 19 keys in its two sweeps; ss_hot at 3.0 V on both loads was run again on its own after the bench's last change (`signoff sim signoff/rectifier.toml oppoint --corner ss_hot --at vdd=3 --at rl=R`, into `build/oppoint/retry_*`), and `--collect` wrote the table. Three things stood in the way, and `benches/README.md` gives the runs:
+All 21 keys are settled on this block (`benches/oppoint.csv`): `make oppoint JOBS=7` measured the input capacitance at tt, 3.0 V and 500 ohm (85.620 pF, then 85.668 pF with C2 made from it, within the 0.5 pF rule, so C2 is 373.532 pF) and settled 20 keys in its two sweeps. At tt, 1.8 V and 2 kohm a regulated pass did not end within the bench's 90 minutes, and the same pass rerun on its own with signoff's ngspice settings had not ended after 19 minutes (11 minutes without them), so that key's row was seeded with the state of its first trim pass at the secant's amplitude (0.33954 V), and `python3 benches/collect_oppoint.py -j 7 --collect` settled it and wrote the table. Three things stood in the way, and `benches/README.md` gives the runs:
 
 - **Spurious bias solutions.** The extracted bias had operating points with 1.85 mA into vctl and the bias line at 0.13 V, or -1.35 mA with the line at 2.62 V, which the restored operating points found at tt and 3.0 V to 3.3 V, and in which one regulated pass at tt, 3.0 V and 500 ohm settled with 1.97 mA of iq. They were operating points of the joint between the two drawn segments of the bias's 50 um resistor, near 1e14 V, where the kit's voltage coefficient makes a segment's resistance negative; the schematic, whose resistor is one device, has none. `post/reduce.py` now joins such segments into one device, as LVS does (`doc/layout.md`), and the power run at tt, 3.3 V and 500 ohm that had read iq 2042 uA reads 89 uA.
 - **A slow envelope mode.** The block with its offsets held off and the link swing VDC with a period of 110 to 125 cycles. At ss_hot and 3.3 V it decays with a time constant of 66 cycles, at ss_hot and 3.0 V with 690 to 1070 cycles, and at tt, 1.8 V and 2 kohm not at all: ten-cycle means between 1.773 V and 1.829 V after 1200 cycles at a fixed amplitude. Near these points VDC moves 15 V to 30 V per volt of primary, against about 4.5 for VDC over the amplitude: the uncompensated block's delays fall as VDC rises, so more VDC makes it more efficient. The oppoint bench's regulated pass now takes a damping term, the rate of change of VDC, off the amplitude, and a key that once needs it is given it from then on. The mode is the uncompensated block's; whether the closed loops damp it is a question for the loop bench.
 - **The bias at a restart.** Left to its operating point, the bias started 30 mV to 50 mV under its running value, and at ss_hot and 3.0 V that carried VDC 12 mV to 17 mV low for tens of cycles, which the 30-cycle power rows cannot absorb at these points. The layout now labels the bias's inner nets, the table stores them, and a restart holds them with the bias line.
 
-Still open: with C2 tuned to the working block, a start from rest or from the first block's states left VDC at 1.0 V to 1.35 V with the bias line at 0 V and the block not switching (tt, 1.8 V, 2 kohm; ss_hot and ff_cold at 1.8 V; ss_hot, 3.0 V, 2 kohm), and the start-up's integrator alone took tt, 1.8 V and 2 kohm there from a working state. That is a start-up hazard for the start-up study.
+The block starts from rest on the link (`make startup`, `benches/README.md`). While the bias is off, its hold ties both comparator outputs low through S_block (`doc/sizing.md`), so the block rectifies passively until the bias runs. Both gates then switch once a cycle from cycle 21 to 72 of the start, and VDC ends within 4.3 % of the stored state, except at tt, 1.8 V and 2 kohm, where the envelope mode carries VDC from 3.1 V down to about 1.4 V and the active diodes collapse it about every 100 cycles (`doc/sizing.md`, "Start from rest").
 
 ## Ceiling study
 

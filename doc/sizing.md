@@ -81,6 +81,8 @@ The plan names four offset devices, Mc1 to Mc4. Current into the comparator's mi
 
 MN1 holds its gate-source voltage across R1 (res_xhigh_po_0p35, L = 50 um, about 370 kohm). The loop through MN2, MP3 and MP2 is a single gate-source voltage deep, so it runs from 1.8 V at every corner. The classic source-follower form needs two stacked gate-source voltages (about 1.9 V at tt) and was rejected. The loop has slow nodes at x and vbp as well as y, so y carries a dominant pole (C1, cap_mim_m3_1 40 um x 40 um, 3.2 pF) with a zero from R2 (res_xhigh_po_1p41, L = 3 um). Without C1 the bias oscillates. Without R2 the phase margin at tt is about 35 degrees, and a C1 of 1.8 pF still rings. MP4 leaks current into y to start the loop.
 
+The bias also gives the start-up hold, which ties both comparator outputs low through S_block until the bias runs. A comparator short of bias current drives its output high whenever vac dips under gnd and has nothing to pull it down again, so both power NMOS stay on, the PMOS pair conducts into the shorted pins and VDC stays near 1.1 V. R3 pulls hold up to vctl. MN3, with eight times the W/L of MN1 on the same gate x, takes hold down only once x is near the gate-source voltage that the loop holds, that is, once the current in R1 is close to its running value. While hold is high, MN4 pulls vbp down, which starts the bias much faster than the leak of MP4.
+
 | device | drain | gate | source | W (um) | L (um) | m |
 |---|---|---|---|---|---|---|
 | MP1 | y | vbp | vctl | 2 | 2 | 1 |
@@ -89,12 +91,15 @@ MN1 holds its gate-source voltage across R1 (res_xhigh_po_0p35, L = 50 um, about
 | MN1 | y | x | gnd | 2 | 2 | 1 |
 | MN2 | vbp | y | gnd | 4 | 1 | 1 |
 | MP4 | y | gnd | vctl | 0.42 | 20 | 1 |
+| MN3 | hold | x | gnd | 4 | 0.5 | 1 |
+| MN4 | vbp | hold | gnd | 1 | 4 | 1 |
 
 | element | nodes | size |
 |---|---|---|
 | R1 | x, gnd | res_xhigh_po_0p35, L = 50 um |
 | R2 | y, z | res_xhigh_po_1p41, L = 3 um |
 | C1 | z, gnd | cap_mim_m3_1, 40 um x 40 um |
+| R3 | vctl, hold | res_xhigh_po_0p35, L = 150 um |
 
 MN1 runs at a high current density (W/L = 1). At that density its gate-source voltage falls by only about 0.65 mV/K, against 1.1 mV/K for a 10 um / 2 um device.
 
@@ -142,15 +147,15 @@ The sign-off runs the power bench on the block extracted from its layout with wi
 
 | figure | tt, 3.0 V | ss_hot, 3.0 V | ff_cold, 3.0 V | ss_hot, 1.8 V |
 |---|---|---|---|---|
-| PCE (%) | 64.3 | 48.7 | 73.8 | 28.6 |
-| VCR | 0.800 | 0.756 | 0.833 | 0.655 |
-| reverse current (mA) | 75.6 | 93.1 | 64.0 | 51.4 |
-| off-delay, signed (ns) | 9.7 | 13.8 | 7.9 | -19.3 |
-| on-delay, signed (ns) | 3.3 | 3.7 | 2.9 | 5.5 |
-| control current (uA) | 86.9 | 84.7 | 91.4 | 72.8 |
-| ripple (mV) | 261 | 345 | 215 | 259 |
+| PCE (%) | 65.1 | 49.0 | 75.0 | 28.8 |
+| VCR | 0.801 | 0.757 | 0.836 | 0.656 |
+| reverse current (mA) | 74.0 | 92.5 | 60.8 | 51.4 |
+| off-delay, signed (ns) | 9.5 | 13.6 | 7.5 | -19.7 |
+| on-delay, signed (ns) | 3.3 | 3.8 | 2.9 | 5.5 |
+| control current (uA) | 89.4 | 87.0 | 94.4 | 74.2 |
+| ripple (mV) | 255 | 340 | 205 | 258 |
 
-These are the power bench's figures in `signoff run signoff/rectifier.toml -j 6` on the block with the cell adiode, its offset devices held off, from the states that `make oppoint` made on the same netlist. At ss_hot and 1.8 V the off-delay is negative because MN turns off while its current is still far from zero. On the layout before the cell adiode, with resistance on the six power, gate and sense nets only, the table read PCE 76.0 %, 67.7 %, 80.9 % and 50.3 %.
+These are the power bench's figures in `signoff run signoff/rectifier.toml -j 7` on the block with the cell adiode and the bias's start-up hold, its offset devices held off, from the states that `make oppoint` made on the same netlist. At ss_hot and 1.8 V the off-delay is negative because MN turns off while its current is still far from zero. On the layout before the cell adiode, with resistance on the six power, gate and sense nets only, the table read PCE 76.0 %, 67.7 %, 80.9 % and 50.3 %.
 
 On that earlier layout, with capacitance only and from the states of that netlist, PCE read 78.0 %, 71.1 % and 82.7 % at 3.0 V.
 
@@ -174,7 +179,36 @@ python3 study/wiring/loss.py build/loss_tt/spec/power/tt_rl_500.0_vdd_3.0 --rl 5
 
 The wiring splits into 0.44 mW on vac1 and vac2, 0.20 mW on vdc, 0.27 mW on gnd and 0.16 mW on the MN gate nets at tt. The gate nets carry the poly of the fingers, so part of the gate drive shows up there. As a hand check, the rms current of MN1 (22.9 mA at tt) squared times the equal-split resistance from vac1 to MN1 (0.217 ohm) gives 0.114 mW, against 0.116 mW in the vac1 resistors while vac1 is below vdc/2 (1.8 % apart, 3.1 % at ss_hot). The branch of vac1 that feeds the MP2 gates adds 0.067 mW at tt.
 
-Note that the turn-off is late by 7.9 ns to 13.8 ns at 3.0 V, so the reverse current and the loss in MN are well above the schematic's. The compensation loops have to cover these delays, so the range of the offset devices is sized from the extracted figures, not from the schematic's. The extracted comparator and driver are slower than the schematic's, because the schematic carries no junction area and none of the wiring.
+Note that the turn-off is late by 7.5 ns to 13.6 ns at 3.0 V, so the reverse current and the loss in MN are well above the schematic's. The compensation loops have to cover these delays, so the range of the offset devices is sized from the extracted figures, not from the schematic's. The extracted comparator and driver are slower than the schematic's, because the schematic carries no junction area and none of the wiring.
+
+### Start from rest
+
+`make startup` starts the extracted block from rest at the primary amplitude of each stored state, 250 cycles with the end figures over the last ten (`benches/README.md`). Cycles count from the start of the run, and the switching cycle is the first from which both gates pulse once in every cycle to the end.
+
+| corner | load (ohm) | VDC (V) | end VDC (V) | off the stored state (%) | pulses a cycle at the end | switching from cycle | highest VDC (V) | highest pin (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 500 | 1.8 | 1.796 | 0.20 | 1 | 43 | 2.39 | 2.43 |
+| tt | 500 | 3.0 | 3.004 | 0.16 | 1 | 47 | 3.75 | 3.77 |
+| tt | 500 | 3.3 | 3.299 | 0.02 | 1 | 35 | 4.00 | 4.03 |
+| tt | 2000 | 1.8 | 1.352 | 24.86 | 0 | 246 | 3.13 | 3.16 |
+| tt | 2000 | 3.0 | 2.994 | 0.18 | 1 | 40 | 3.93 | 3.98 |
+| tt | 2000 | 3.3 | 3.286 | 0.42 | 1 | 39 | 4.04 | 4.09 |
+| ss_hot | 500 | 1.8 | 1.804 | 0.23 | 1 | 25 | 2.70 | 2.75 |
+| ss_hot | 500 | 3.0 | 2.873 | 4.20 | 1 | 21 | 4.06 | 4.10 |
+| ss_hot | 500 | 3.3 | 3.224 | 2.31 | 1 | 38 | 4.36 | 4.40 |
+| ss_hot | 2000 | 1.8 | 1.802 | 0.11 | 1 | 40 | 3.17 | 3.21 |
+| ss_hot | 2000 | 3.0 | 3.071 | 2.39 | 1 | 38 | 4.46 | 4.51 |
+| ss_hot | 2000 | 3.3 | 3.363 | 1.89 | 1 | 38 | 4.59 | 4.65 |
+| ff_cold | 500 | 1.8 | 1.796 | 0.19 | 1 | 52 | 2.29 | 2.32 |
+| ff_cold | 500 | 3.0 | 2.995 | 0.18 | 1 | 64 | 3.87 | 3.89 |
+| ff_cold | 500 | 3.3 | 3.291 | 0.29 | 1 | 53 | 4.04 | 4.06 |
+| ff_cold | 2000 | 1.8 | 1.784 | 0.89 | 1 | 57 | 2.61 | 2.64 |
+| ff_cold | 2000 | 3.0 | 2.982 | 0.59 | 1 | 37 | 3.52 | 3.56 |
+| ff_cold | 2000 | 3.3 | 3.275 | 0.74 | 1 | 72 | 4.20 | 4.24 |
+
+Until the bias runs, the block rectifies through the PMOS pair and the MN body diodes, with both gates held low by the hold. At tt, 1.8 V and 2 kohm the block does not settle. The start carries VDC to 3.1 V, and the envelope mode of the block and the link, which does not decay at this point (`benches/README.md`), then carries it down to about 1.4 V. There the late turn-off runs away as the falling vctl starves the comparators, both gates latch high, and VDC collapses to 0.7 V for about 15 cycles, because at a vctl of 0.7 V to 0.85 V the 2 um device of S_block (MN5 of the active diode) is near its threshold and loses to the comparator's output PMOS. This repeats about every 100 cycles. After a drop-out of 40 cycles at tt, 3.0 V and 500 ohm VDC is 0.15 V when the primary returns, and the block switches again from cycle 72 of the run and ends at 3.004 V. The highest voltage anywhere is 4.65 V, at ss_hot, 3.3 V and 2 kohm, against the 5.5 V rating.
+
+At ss_hot the uncompensated block has a second operating point at the stored amplitude, about 20 % higher, with MN turned off late where the stored state turns it off early at 1.8 V. The same starts run outside signoff, without the ngbehavior=hsa of its ngspice settings, ended there: 2.174 V at 1.8 V and 3.475 V at 3.0 V, 500 ohm, with MN1 turned off 22.7 ns and 9.5 ns late against -19.7 ns and 13.6 ns in the stored states. Which of the two a start reaches is therefore not settled by the block.
 
 ### Power device sizing
 
@@ -225,6 +259,9 @@ ngspice -b study/sizing/bias_ss_hot.spice
 ngspice -b study/sizing/bias_ff_cold.spice
 ngspice -b study/sizing/bias_loop_tt.spice
 ngspice -b study/sizing/bias_startup.spice
+ngspice -b study/sizing/bias_hold_tt.spice
+ngspice -b study/sizing/bias_hold_ss_hot.spice
+ngspice -b study/sizing/bias_hold_ff_cold.spice
 ```
 
 Comparator load current (one branch, uA), each corner's models with the temperature swept:
@@ -238,7 +275,17 @@ Comparator load current (one branch, uA), each corner's models with the temperat
 | ff_cold | 1.8 | 10.25 | 9.82 | 9.14 |
 | ff_cold | 3.3 | 11.00 | 10.54 | 9.87 |
 
-At tt and 3.3 V the current stays within +4.6 % and -6.7 % of its 27 C value. The bias cell itself draws 13.3 uA at tt and 3.3 V. The loop has 51.5 dB of gain, crosses over at 22 MHz and has 86 degrees of phase margin at tt and 3.3 V. With the supply ramped to 1.8 V in 2 us, the bias reaches 2 uA of its final 2.8 uA per unit after 11.9 us and settles without ringing.
+At tt and 3.3 V the current stays within +4.6 % and -6.7 % of its 27 C value. The bias cell itself draws 16.3 uA at tt and 3.3 V, 3.0 uA of it through R3. The loop has 51.5 dB of gain, crosses over at 19 MHz and has 78 degrees of phase margin at tt and 3.3 V (86 degrees without MN3, whose gate loads x). With the supply ramped to 1.8 V in 2 us, the bias reaches 2 uA of its final 2.8 uA per unit after 2.4 us and settles without ringing.
+
+The hold decks ramp the supply to 2.0 V in 2 us, then to 3.6 V, down to 0.8 V and back up to 2.0 V, with one comparator branch as the load:
+
+| corner | hold falls after the ramp (us) | vctl where hold falls and rises (V) | branch current as hold falls (uA) | branch current at 2.0 V (uA) | hold at 3.6 V (mV) |
+|---|---|---|---|---|---|
+| tt | 0.75 | 1.32 | 5.9 | 8.5 | 9.4 |
+| ss_hot | 1.12 | 1.19 | 3.6 | 7.0 | 12.8 |
+| ff_cold | 0.34 | 1.39 | 7.5 | 10.2 | 7.3 |
+
+Hold falls and rises at the same supply within 2 mV, so it has no hysteresis of its own.
 
 ### Run time
 
@@ -254,5 +301,5 @@ Thirty cycles of the schematic at tt take 15.6 s on one core. The same 30 cycles
 |---|---|
 | resistor temperature coefficient | The res_xhigh_po model writes its body resistance as a voltage-dependent expression. ngspice turns that into a behavioural source and drops the model's tc1 and tc2, so the simulated resistor does not change with temperature. The bias is made flat against that simulator. If the silicon resistor falls by 0.25 %/K, the current rises by about 20 % from 27 C to 125 C. |
 | bias current | The bias cell draws 13.3 uA against the 8 uA budget. MP3 can go to m = 1, which saves 3 uA, but the loop must be checked again. |
-| bias start-up | The leak of MP4 (0.3 uA at 1.8 V, 1.6 uA at 3.3 V) charges C1 slowly, so the bias takes about 12 us (160 cycles) to start from a 1.8 V ramp. The start-up bench has 350 cycles, so this is counted in settle_cycles. |
+| bias start-up | MN4 starts the bias within about 2.4 us of a 1.8 V ramp (33 cycles). The leak of MP4 alone took about 12 us. |
 | junction area | The cells carry W, L and m only, so the schematic has no junction capacitance and no body diodes. Start-up through the body diodes and the input capacitance are only seen after extraction. |
